@@ -1,0 +1,44 @@
+CELLS := bias clkgen integrator1 integrator2 comparator
+PYTHON ?= python3
+VENV := build/venv
+PY := $(VENV)/bin/python
+XSCHEM := xschem --rcfile xschemrc -n -s -q -x --tcl 'set undo_type memory'
+
+.PHONY: all netlists rtl venv test convert signoff lock clean
+
+all: netlists rtl venv
+
+netlists: $(CELLS:%=build/xschem/%.spice)
+
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) xschemrc
+	@mkdir -p $(@D) $(HOME)/.xschem
+	$(XSCHEM) -o $(@D) $<
+	@grep -qi '^\.subckt $*\b' $@ || { echo "xschem wrote no subcircuit $* into $@"; rm -f $@; exit 1; }
+
+rtl: build/rtl/sequencer.vvp
+
+build/rtl/sequencer.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+venv: $(VENV)/.done
+
+$(VENV)/.done: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install -q -e '.[test]'
+	touch $@
+
+test: all
+	$(PY) -m pytest -q tests
+
+convert: all
+	signoff sim signoff/monitor_adc.toml convert --corner tt --at vin=0.55 --out build/convert
+
+signoff: all
+	signoff run signoff/monitor_adc.toml
+
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+clean:
+	rm -rf build

@@ -1,0 +1,254 @@
+* second integrator: differential and common-mode loop gain and phase margin
+
+vdd vdda 0 {vdd}
+vcmsrc vcmx 0 0.55
+rcm vcmx vcm 50
+
+* phases: pulses with 2 ns edges for the transient, dc values set per state for .ac
+vphi1 phi1 0 dc 0 pulse(0 {vdd} 10n 2n 2n 476n 1u)
+vphi1b phi1b 0 dc {vdd} pulse({vdd} 0 10n 2n 2n 476n 1u)
+vphi1e phi1e 0 dc 0 pulse(0 {vdd} 10n 2n 2n 471n 1u)
+vphi2 phi2 0 dc 0 pulse(0 {vdd} 510n 2n 2n 476n 1u)
+vphi2b phi2b 0 dc {vdd} pulse({vdd} 0 510n 2n 2n 476n 1u)
+vphi2e phi2e 0 dc 0 pulse(0 {vdd} 510n 2n 2n 471n 1u)
+vreset reset 0 dc {vdd}
+
+xbias vdda 0 0 vbp vbpc vfold vbn bias
+
+* x1 held at vcm in place of integrator 1
+xint2 vdda 0 vcm vcm vcm phi1 phi1b phi1e phi2 phi2b phi2e reset
++ vbp vbpc vfold vbn sump sumn op on x2p x2n cmo cmg integrator2
+
+* comparator Cff2 as 2 Cu each side
+xcffp1 x2p 0 cap_cmim w=5.72u l=5.72u
+xcffp2 x2p 0 cap_cmim w=5.72u l=5.72u
+xcffn1 x2n 0 cap_cmim w=5.72u l=5.72u
+xcffn2 x2n 0 cap_cmim w=5.72u l=5.72u
+
+* Tian probes at the loop breaks (plus side on the load, injection into the load)
+vprobep x2p op dc 0 ac 0
+iprobep 0 x2p dc 0 ac 0
+vproben x2n on dc 0 ac 0
+iproben 0 x2n dc 0 ac 0
+vprobec cmg cmo dc 0 ac 0
+iprobec 0 cmg dc 0 ac 0
+
+* bench-only inductors: dc paths for the summing nodes and the cmfb gate, open above 1 Hz.
+* They stay cut off by 1e15 Ohm during the transient and are set to 1 TH for the .ac only,
+* because an inductor that large stalls the transient time step.
+rsump sump lsump 1e15
+lsump lsump 0 1
+rsumn sumn lsumn 1e15
+lsumn lsumn 0 1
+rhold cmg lhold 1e15
+lhold lhold hold 1
+
+* a few microvolts on cmg move the open-loop output common mode by tens of millivolts, so the
+* held level is href plus the output common-mode error against its transient value
+vhref href 0 dc 0.3
+vtgt tgt 0 dc 0.55
+eavgp avgp 0 op 0 0.5
+eavg avg avgp on 0 0.5
+ehold hold href avg tgt 1
+
+.control
+setplot const
+let vsupply = vector(2)
+let cmgstate = vector(2)
+let outcm = vector(2)
+let incm = vector(2)
+let worst = vector(4)
+let cmfail = vector(2)
+let found = vector(8)
+let trancm = vector(2)
+let worst[0] = 1000
+let worst[1] = 1000
+let worst[2] = 1000
+let worst[3] = 1000
+
+* transient in reset: the cmfb settles with the real phases
+tran 1n 16u
+let const.vsupply[0] = v(vdda)[0]
+meas tran cmg_phi1 find v(cmg) at=15.48u
+meas tran cmg_phi2 find v(cmg) at=15.98u
+let const.cmgstate[0] = cmg_phi1
+let const.cmgstate[1] = cmg_phi2
+let outcmtran = (v(op) + v(on))/2
+meas tran outcm_phi1 find outcmtran at=15.48u
+meas tran outcm_phi2 find outcmtran at=15.98u
+let const.trancm[0] = outcm_phi1
+let const.trancm[1] = outcm_phi2
+
+* dc paths in, reset released
+alter rsump = 1m
+alter rsumn = 1m
+alter rhold = 1m
+alter lsump = 1e12
+alter lsumn = 1e12
+alter lhold = 1e12
+alter vreset dc = 0
+foreach state 1 2
+  let vs = const.vsupply[0]
+  if $state = 1
+    let holdlevel = const.cmgstate[0]
+    alter vphi1 dc = $&vs
+    alter vphi1b dc = 0
+    alter vphi1e dc = $&vs
+    alter vphi2 dc = 0
+    alter vphi2b dc = $&vs
+    alter vphi2e dc = 0
+  else
+    let holdlevel = const.cmgstate[1]
+    alter vphi1 dc = 0
+    alter vphi1b dc = $&vs
+    alter vphi1e dc = 0
+    alter vphi2 dc = $&vs
+    alter vphi2b dc = 0
+    alter vphi2e dc = $&vs
+  end
+
+  alter vhref dc = $&holdlevel
+  if $state = 1
+    let target = const.trancm[0]
+  else
+    let target = const.trancm[1]
+  end
+  alter vtgt dc = $&target
+  if $state = 1
+    let const.outcm[0] = -1
+  else
+    let const.outcm[1] = -1
+  end
+  op
+  let oc = (v(op) + v(on))/2
+  let ic = (v(sump) + v(sumn))/2
+  if $state = 1
+    let trim = 1e6*(v(cmg) - const.cmgstate[0])
+  else
+    let trim = 1e6*(v(cmg) - const.cmgstate[1])
+  end
+  echo "phi$state operating point: cmg trimmed by $&trim uV, output cm $&oc V, input cm $&ic V"
+  if abs(trim) > 2000
+    let const.cmfail[0] = 1
+  end
+  if $state = 1
+    let const.outcm[0] = oc
+    let const.incm[0] = ic
+  else
+    let const.outcm[1] = oc
+    let const.incm[1] = ic
+  end
+
+  * differential loop: antisymmetric voltage, then current injection
+  alter vprobep ac = 1
+  alter vproben ac = -1
+  ac dec 20 1 1g
+  set first = $curplot
+  let v1 = (v(x2p) - v(x2n))/2
+  let i1 = (i(vprobep) - i(vproben))/2
+  alter vprobep ac = 0
+  alter vproben ac = 0
+  alter iprobep ac = 1
+  alter iproben ac = -1
+  ac dec 20 1 1g
+  alter iprobep ac = 0
+  alter iproben ac = 0
+  let v2 = (v(x2p) - v(x2n))/2
+  let i2 = (i(vprobep) - i(vproben))/2
+  let dd = {$first}.i1*v2 - {$first}.v1*i2
+  let loop = -1/(1 - 1/(2*dd + {$first}.v1 + i2))
+  let loopdb = db(loop)
+  let loopph = 180/pi*cph(loop)
+  * off-switch leakage at the summing nodes and at cmg pulls the gain down below about 100 Hz,
+  * so the flat part is read as the largest gain under 1 MHz
+  meas ac gdm max loopdb from=1 to=1e6
+  meas ac fdm when loopdb=0 fall=last
+  meas ac pdm find loopph at=fdm
+  let pmdm = 180 + pdm
+  echo "phi$state differential loop: $&gdm dB, crossover $&fdm Hz, margin $&pmdm deg"
+  if $state = 1
+    let const.found[0] = 1 + 0*gdm*pmdm
+  else
+    let const.found[1] = 1 + 0*gdm*pmdm
+  end
+  if gdm < const.worst[0]
+    let const.worst[0] = gdm
+  end
+  if pmdm < const.worst[1]
+    let const.worst[1] = pmdm
+  end
+
+  * common-mode loop
+  alter vprobec ac = 1
+  ac dec 20 1 1g
+  set first = $curplot
+  let v1 = v(cmg)
+  let i1 = i(vprobec)
+  alter vprobec ac = 0
+  alter iprobec ac = 1
+  ac dec 20 1 1g
+  alter iprobec ac = 0
+  let v2 = v(cmg)
+  let i2 = i(vprobec)
+  let dd = {$first}.i1*v2 - {$first}.v1*i2
+  let loop = -1/(1 - 1/(2*dd + {$first}.v1 + i2))
+  let loopdb = db(loop)
+  let loopph = 180/pi*cph(loop)
+  meas ac gcm max loopdb from=1 to=1e6
+  meas ac fcm when loopdb=0 fall=last
+  meas ac pcm find loopph at=fcm
+  let pmcm = 180 + pcm
+  echo "phi$state common-mode loop: $&gcm dB, crossover $&fcm Hz, margin $&pmcm deg"
+  if $state = 1
+    let const.found[2] = 1 + 0*gcm*pmcm
+  else
+    let const.found[3] = 1 + 0*gcm*pmcm
+  end
+  if gcm < const.worst[2]
+    let const.worst[2] = gcm
+  end
+  if pmcm < const.worst[3]
+    let const.worst[3] = pmcm
+  end
+end
+
+if abs(const.outcm[0] - 0.55) > 0.05
+  let const.cmfail[0] = 1
+end
+if abs(const.outcm[1] - 0.55) > 0.05
+  let const.cmfail[0] = 1
+end
+if abs(const.incm[0]) > 0.01
+  let const.cmfail[0] = 1
+end
+if abs(const.incm[1]) > 0.01
+  let const.cmfail[0] = 1
+end
+
+let out_cm_phi1_v = const.outcm[0]
+let out_cm_phi2_v = const.outcm[1]
+let in_cm_phi1_mv = 1000*const.incm[0]
+let in_cm_phi2_mv = 1000*const.incm[1]
+echo "out_cm_phi1_v = $&out_cm_phi1_v"
+echo "out_cm_phi2_v = $&out_cm_phi2_v"
+echo "in_cm_phi1_mv = $&in_cm_phi1_mv"
+echo "in_cm_phi2_mv = $&in_cm_phi2_mv"
+* a measure that found no event leaves its flag at 0
+if const.found[0]*const.found[1]*const.found[2]*const.found[3] = 0
+  let const.cmfail[0] = 1
+end
+
+if const.cmfail[0] = 0
+  let dm_gain_db = const.worst[0]
+  let dm_pm_deg = const.worst[1]
+  let cm_gain_db = const.worst[2]
+  let cm_pm_deg = const.worst[3]
+  echo "dm_gain_db = $&dm_gain_db"
+  echo "dm_pm_deg = $&dm_pm_deg"
+  echo "cm_gain_db = $&cm_gain_db"
+  echo "cm_pm_deg = $&cm_pm_deg"
+else
+  echo "error: common mode off its design value or a loop not measured, no loop figures"
+end
+.endc
+.end

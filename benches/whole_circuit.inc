@@ -1,0 +1,36 @@
+* supplies, references and input of a whole-circuit run
+
+* vdd, vddd and vin are the run's parameters, set by signoff
+
+* gear integration: trapezoidal steps left floating stack nodes ringing and stopped runs with
+* "timestep too small" inside a comparator decision (Design notes, Whole-circuit runs).
+* vntol 10 uV and abstol 0.1 nA (defaults 1 uV, 1 pA) cut the cost of each Newton iteration by a
+* third with the same iteration count; reltol 1e-3 is ngspice's default, set here over the
+* configuration's block setting.
+.options method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-12 rshunt=1e12
+.include ../spice/adc_core.spice
+
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+vrefp_source vrefp_source 0 1.0
+rrefp vrefp_source vrefp 50
+vrefn_source vrefn_source 0 0.1
+rrefn vrefn_source vrefn 50
+vcm_source vcm_source 0 0.55
+rcm vcm_source vcm 50
+vin_source vin_source 0 {vin}
+rin vin_source vin 1k
+
+* clock rises at 0.25 us + k us, so whole-microsecond samples fall in phi2
+vclk clk_source 0 pulse(0 {vddd} 0.25u 5n 5n 495n 1u {clock_cycles})
+rclk clk_source clk 100
+ven en_source 0 pwl(0 0 1u 0 1.002u {vddd} {en_fall} {vddd} {en_fall + 2n} 0)
+ren en_source en 100
+vrst rst_source 0 pwl(0 0 0.2u 0 0.202u {vddd})
+rrst rst_source rst_n 100
+
+xadc vdda 0 vddd 0 vin vrefp vrefn vcm clk en rst_n
++ code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 ready adc_core
+
+.save v(xadc.d) v(xadc.int_reset) v(ready) i(vdda)
+.save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11)

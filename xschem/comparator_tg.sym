@@ -1,0 +1,24 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -40 0 -20 0 {}
+L 4 20 0 40 0 {}
+L 4 0 -40 0 -20 {}
+L 4 0 20 0 40 {}
+L 4 -20 -40 -20 -20 {}
+L 4 -20 20 -20 40 {}
+B 4 -20 -20 20 20 {}
+B 5 -42.5 -2.5 -37.5 2.5 {name=a dir=inout}
+B 5 37.5 -2.5 42.5 2.5 {name=b dir=inout}
+B 5 -2.5 -42.5 2.5 -37.5 {name=on dir=in}
+B 5 -2.5 37.5 2.5 42.5 {name=onb dir=in}
+B 5 -22.5 -42.5 -17.5 -37.5 {name=VDDA dir=inout}
+B 5 -22.5 37.5 -17.5 42.5 {name=VSSA dir=inout}
+T {TG} -10 -8 0 0 0.2 0.2 {}
+T {@name} 22 -20 0 0 0.2 0.2 {}

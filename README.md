@@ -1,0 +1,87 @@
+# Monitor ADC
+
+A 12-bit incremental delta-sigma ADC hard macro on IHP SG13G2 for a microcontroller's supply and
+temperature monitor. It powers down between readings and wakes on EN. The bias settles within
+10 us, and a code follows 258 us later: 256 cycles of the 1 MHz clock plus two reset cycles.
+The single-ended input spans 0.1 to 1.0 V against VREFP = 1.0 V, VREFN = 0.1 V and VCM = 0.55 V,
+so one LSB is 0.9 V / 4096 (about 220 uV) and 0.55 V gives code 2048.
+
+The loop is a second-order cascaded-integrators feed-forward modulator with a one-bit DAC. Each
+conversion resets both integrators, and the sequencer forms the double sum D of the comparator
+stream (Markus, Silva and Temes, "Theory and applications of incremental delta-sigma
+converters", IEEE Transactions on Circuits and Systems I, April 2004, section III). The code is
+2048 + floor(128 (D - 16320) / 765), clamped to 0 and 4095.
+
+```
+            VREFP VREFN VCM
+               |    |    |
+VIN --1k--> [integrator1] --x1--> [integrator2] --x2--+      +--------- sequencer (RTL) ---------+
+              Cin Cdac Cint1       Cs2 Cint2          |      | EN sync, wake count, reset,       |
+              OTA + SC CMFB        OTA + SC CMFB      v      | 256 cycles, D -> CODE[11:0], READY|
+              ^                            [comparator: Cff1 Cff2,  ---d-->  pd clk_en int_reset |
+              +----------- d ------------   StrongARM, SR latch]     +-----------------------------+
+CLK --> [clkgen] phases          [bias: beta multiplier, start-up, power-down, clamps]
+```
+
+## Results
+
+Figures from the schematic (no layout is drawn yet), each from `signoff sim
+signoff/monitor_adc.toml BENCH --corner C` on 2026-12-23 with the cells as committed.
+
+| row | figure | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| clock_gap_min, clock_gap_max | clkgen.gap_min_ns, gap_max_ns | 10 to 30 ns | 14.9, 19.7 | 20.6, 27.3 | 11.0, 14.8 |
+| clock_overlap, strobe_window, clock_disabled | clkgen.overlap_count, strobe_overlap, disabled_errors | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+| comparator_decision | comparator.t_decide_ns at 1 mV | 15 ns | 1.11 | | 0.79 |
+| comparator_errors | comparator.wrong_decisions | 0 | 0 | | 0 |
+
+The whole-circuit conversions stop with "timestep too small" before READY at every corner with
+the present step settings (Design notes, Whole-circuit runs), so the rows of the main function
+and the converting current have no figure yet. The other rows' figures are printed by
+`signoff run` in CI, and every row not met or not built stands with its reason in
+`signoff/pending`, which CI prints.
+
+## Blocks
+
+| cell | source | contents |
+|---|---|---|
+| bias | `xschem/bias.sch` | beta multiplier on rppd, start-up, power-down switch, clamps, OTA bias voltages |
+| clkgen | `xschem/clkgen.sch` | two-NAND non-overlapping clock with early phases, phi2d and enable |
+| integrator1 | `xschem/integrator1.sch` | folded-cascode OTA, switched-capacitor CMFB, Cin, Cdac, Cint1, switches |
+| integrator2 | `xschem/integrator2.sch` | the same OTA and CMFB, Cs2, Cint2, switches |
+| comparator | `xschem/comparator.sch` | Cff1, Cff2, StrongARM latch, NAND SR latch |
+| adc_core | `spice/adc_core.spice` | the blocks joined, with the sequencer through d_cosim |
+| sequencer | `rtl/sequencer.sv` | synthesisable SystemVerilog |
+
+`monitor_adc/` holds the Python decimator, the ideal loop and the measurement that decodes a
+whole-circuit run. The testbenches are plain ngspice decks in `benches/`.
+
+## Tools
+
+The project needs ngspice 45 with OSDI and d_cosim, Icarus Verilog 13, xschem, Python 3.10 or
+newer, and the sign-off command `signoff`, which judges the design against the specification's
+limits. Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. `SIGNOFF OPEN`
+means that every failing item is on the list of open items in `signoff/pending`.
+`signoff/monitor_adc.limits.toml` is an exact copy of the locked limits and is never edited here
+(`make lock` refreshes it).
+
+## Commands
+
+Run one conversion at the typical corner, 0.55 V, and print its code:
+
+    make convert
+
+Run the tests (Python and the Icarus testbench of the sequencer):
+
+    make test
+
+`make signoff` runs the whole sign-off, and `.ci/run` does what CI does on every landing.
+
+## CI time
+
+`.ci/run` bounds each step with a time-out and prints its time. The whole-circuit benches run
+with gear integration, reltol 1e-3, abstol 1e-10, vntol 1e-5, chgtol 1e-12, rshunt 1e12, trtol 7
+for the XSPICE devices (`set xtrtol=7`) and a 20 ns maximum step. On 30 us of the convert deck
+these ran at 1.0 to 1.5 CPU seconds a microsecond at tt and ss_cold, against 3.6 with ngspice's
+default charge tolerance (Design notes, Whole-circuit runs). The CPU total of a clean-clone CI is
+not measured yet.
