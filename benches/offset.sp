@@ -1,5 +1,8 @@
 * first integrator: input-referred offset from the x1 drift
 
+* reltol 1e-3 over the configuration's 1e-4: x1 is read to 0.5 mV against 30 mV of drift at +10 mV
+.options reltol=1e-3
+
 * the supply ramps up over 1 us, so the operating point at t = 0 is the one with every node at 0
 * (with mismatch, some samples found no operating point at full supply)
 vdd vdda 0 pwl(0 0 1u {vdd})
@@ -9,8 +12,8 @@ vrpsrc vrpx 0 1.0
 rrp vrpx vrefp 50
 vrnsrc vrnx 0 0.1
 rrn vrnx vrefn 50
-* vin at vcm for cycles 9 to 24, 10 mV above it for cycles 25 to 40
-vinsrc vinx 0 pwl(0 0.55 25.25u 0.55 25.252u 0.56)
+* vin at vcm for cycles 6 to 13, 10 mV above it for cycles 14 to 21
+vinsrc vinx 0 pwl(0 0.55 14.25u 0.55 14.252u 0.56)
 rin vinx vin 1k
 
 * clock rises at 0.25 us + k us
@@ -21,7 +24,7 @@ xclkgen vdda 0 clk vdda phi1 phi1b phi1e phi2 phi2b phi2e phi2eb phi2d phi2db st
 * decisions alternate every cycle, changing after phi1 like the comparator latch
 vd d 0 pulse(0 {vdd} 0.77u 2n 2n 998n 2u)
 vdb db 0 pulse({vdd} 0 0.77u 2n 2n 998n 2u)
-vreset reset 0 pwl(0 {vdd} 9.26u {vdd} 9.262u 0)
+vreset reset 0 pwl(0 {vdd} 6.26u {vdd} 6.262u 0)
 
 xbias vdda 0 0 vbp vbpc vfold vbn bias
 xint1 vdda 0 vin vcm vrefp vrefn d db phi1 phi1b phi1e phi2 phi2b phi2e phi2d phi2db reset
@@ -35,19 +38,19 @@ xcffp x1p 0 cap_cmim w=5.72u l=5.72u
 xcffn x1n 0 cap_cmim w=5.72u l=5.72u
 
 .control
-tran 1u 41.8u 0 10n
+tran 1u 22.8u 0 20n
 let x1 = v(x1p) - v(x1n)
 
 * x1 is read at the end of phi1, before Cs2 and the comparator let go of it
-meas tran x1start find x1 at=9.73u
-meas tran x1middle find x1 at=25.73u
-meas tran x1end find x1 at=41.73u
+meas tran x1start find x1 at=6.73u
+meas tran x1middle find x1 at=14.73u
+meas tran x1end find x1 at=22.73u
 
-* 16 cycles each: drift at vcm is the offset, the extra drift at +10 mV is the gain
+* 8 cycles each: drift at vcm is the offset, the extra drift at +10 mV is the gain
 let driftzero = x1middle - x1start
 let driftstep = x1end - x1middle
-let gain = (driftstep - driftzero)/(16*10m)
-let offset_mv = 1000*driftzero/(16*gain)
+let gain = (driftstep - driftzero)/(8*10m)
+let offset_mv = 1000*driftzero/(8*gain)
 let gain_per_cycle = gain
 echo "gain_per_cycle = $&gain_per_cycle"
 echo "offset_mv = $&offset_mv"

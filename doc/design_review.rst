@@ -70,9 +70,10 @@ CI.
      - The convert bench, the model_agreement row of the mid_scale bench, and the reset test
        of the Icarus bench.
      - The convert bench exists and is in the configuration. The Icarus bench
-       ``tests/rtl/sequencer_tb.sv`` checks the reset values and runs under pytest. There is no
-       mid_scale bench and no model yet, so model_agreement is open in ``signoff/pending``, as
-       is the reset test in the form of a sign-off logic bench.
+       ``tests/rtl/sequencer_tb.sv`` checks the reset values and runs under pytest. The
+       mid_scale bench is in the configuration and stops before READY like the convert runs.
+       There is no model yet, so model_agreement is open in ``signoff/pending``, as is the reset
+       test in the form of a sign-off logic bench.
    * - 6
      - Timing bias settling from pd instead of EN passes a bias that settles 9 us after pd,
        which is 11 us after the EN pin and still settling at the conversion.
@@ -80,8 +81,9 @@ CI.
      - The bias_start bench puts the EN edge at 0, lets pd fall 2 us later and times settling
        from EN.
      - The bias_settle row at every corner and the wakeup row (mid_scale.wake_lsb).
-     - The bias_start bench exists and is in the configuration. There is no mid_scale bench
-       yet, so the wakeup row is not run, and ``signoff/pending`` does not list it.
+     - The bias_start bench exists and is in the configuration. The mid_scale bench is in the
+       configuration but its runs stop before READY, so the wakeup row is open in
+       ``signoff/pending``.
    * - 7
      - At the first estimate of run time, a CI pass needed 190 to 215 CPU minutes, and the
        540 us runs at ss_cold could exceed the run time limit of a bench.
@@ -122,8 +124,8 @@ CI.
        estimate in the datasheet.
      - The ota_loop bench is in the configuration. At ff_hot its gain stays under the 72 dB
        budget, though above the specification's limit (Design notes, OTA and integrators).
-       ``benches/offset.sp`` exists but is not in the configuration, so the offset row is not
-       run. The datasheet is not written.
+       The offset bench is in the configuration (30 samples at tt). The datasheet is not
+       written.
    * - 11
      - A microcontroller drops EN and stops CLK before two more rising edges. The enable
        synchroniser still holds 1, so pd stays low and the OTAs and bias keep drawing about
@@ -136,10 +138,9 @@ CI.
        stops CLK with it.
      - The powerdown_current row at every corner, and the Icarus bench cases in which EN is
        dropped with CLK stopped and raised again before CLK returns.
-     - The Icarus cases exist in ``tests/rtl/sequencer_tb.sv``. ``benches/powerdown.sp``
-       exists but is not in the configuration, so powerdown_current is not run, and no row
-       judges the pd level that the bench prints. The sign-off logic bench around the model
-       does not exist yet.
+     - The Icarus cases exist in ``tests/rtl/sequencer_tb.sv``. The powerdown bench is in the
+       configuration, with the powerdown_current row and the project's powerdown_pd row at
+       85 C at every corner. The sign-off logic bench around the model does not exist yet.
    * - 12
      - Code errors printed as signed differences pass any negative error against a lone
        maximum. A conversion that never finishes leaves CODE at 0 and prints -2048.
@@ -149,8 +150,9 @@ CI.
        CODE equals the decode of the comparator stream.
      - ``tests/test_conversion.py`` (a negative error printed as its magnitude, and the
        failure when READY never pulsed), the convert bench and the mid_scale bench.
-     - ``tests/test_conversion.py`` and the convert bench with its measurement exist. There is
-       no mid_scale bench yet.
+     - ``tests/test_conversion.py``, the convert bench with its measurement and the mid_scale
+       bench exist. The mid_scale bench prints wake_lsb as a magnitude and fails unless READY
+       pulsed for both conversions.
    * - 13
      - A CI machine can have 2 cores. At the rate of a transistor-level probe of the loop
        (5 CPU minutes per 100 us), the 5.7 ms of whole-circuit time then planned cost about
@@ -180,7 +182,8 @@ CI.
        the first with the second, and the agreement row compares the second, settled one with
        the model. The wakeup point moves from 0.9858 V to 0.55 V.
      - The mid_scale bench at every corner (wakeup and model_agreement rows).
-     - Not yet. Neither the mid_scale bench nor the model exists.
+     - Partly. The mid_scale bench is in the configuration, and its runs stop before READY.
+       The model does not exist, so the bench prints no model_diff_lsb.
    * - 15
      - The CPU budget left out the powerdown runs (about 140 us converting at each of three
        corners) and the fault runs that repeat ota2_loop and the model at every corner.
@@ -188,8 +191,9 @@ CI.
      - The powerdown bench drops EN ten cycles into the conversion (45 us in all), and the
        budget counts every run, faults and layout checks included.
      - The CPU table in the README's CI section.
-     - Not yet. The README has no table that counts every run. ``benches/powerdown.sp`` drops
-       EN about 20 cycles into the conversion and runs for 60 us.
+     - The powerdown bench drops EN ten cycles into the conversion and runs for 45 us. The
+       README's CI section counts the runs of the configuration, without faults and layout
+       checks, which are not built.
    * - 16
      - 0.55 V sits at the lower edge of code 2048, so a same-code check passes a +0.9 LSB
        shift and rejects a -0.1 LSB one, and it ran only at tt while the step failures came at

@@ -109,7 +109,7 @@ def checked_codes(record, analog_supply, logic_supply, wanted):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="figures of a whole-circuit run")
-    parser.add_argument("bench", choices=["convert", "wakeup"])
+    parser.add_argument("bench", choices=["convert"])
     parser.add_argument("--record", default="record.txt")
     arguments = parser.parse_args(argv)
 
@@ -119,19 +119,13 @@ def main(argv=None):
 
     try:
         record = read_record(folder / arguments.record)
-        if arguments.bench == "convert":
-            (code,) = checked_codes(record, analog_supply, logic_supply, 1)
-            expected = ideal_code(os.environ["SIGNOFF_VIN"])
-            stream, _ = conversions(record, analog_supply, logic_supply)[0]
-            print(f"d_sum = {double_sum(stream)}")
-            print(f"code = {code}")
-            print(f"expected_code = {expected}")
-            print(f"error_lsb = {abs(code - expected)}")
-        else:
-            first, settled = checked_codes(record, analog_supply, logic_supply, 2)
-            print(f"code_first = {first}")
-            print(f"code_settled = {settled}")
-            print(f"error_lsb = {abs(first - settled)}")
+        (code,) = checked_codes(record, analog_supply, logic_supply, 1)
+        expected = ideal_code(os.environ["SIGNOFF_VIN"])
+        stream, _ = conversions(record, analog_supply, logic_supply)[0]
+        print(f"d_sum = {double_sum(stream)}")
+        print(f"code = {code}")
+        print(f"expected_code = {expected}")
+        print(f"error_lsb = {abs(code - expected)}")
     except RecordError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -25,36 +25,55 @@ CLK --> [clkgen] phases          [bias: beta multiplier, start-up, power-down, c
 
 ## Results
 
-Figures from the schematic (no layout is drawn yet), each from `signoff sim
-signoff/monitor_adc.toml BENCH --corner C` on 2026-12-23 with the cells as committed.
+Figures from the schematic (no layout is drawn yet). The block rows come from the clean-clone CI
+run of commit 7aec9ab on 2026-12-23 (`.ci/run`, whose `signoff run signoff/monitor_adc.toml`
+printed them), the powerdown rows from `signoff sim signoff/monitor_adc.toml powerdown --corner C
+--at temp=85` and the offset row from `signoff sim signoff/monitor_adc.toml offset --corner tt
+--samples 30`, both on the same day with the cells of that commit.
 
 | row | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
+| function_typical, mid_code, range_ends | convert.error_lsb | 12 LSB | no figure | no figure | no figure |
+| converting_current | convert.idd_ua at 0.55 V | 120 uA, tt | no figure | | |
+| wakeup | mid_scale.wake_lsb | 4 LSB | no figure | no figure | no figure |
+| powerdown_current | powerdown.idd_na at 85 C | 500 nA | 58.8 | 19.1 | 179.2 |
+| powerdown_pd | powerdown.pd_level at 85 C | at least 0.9 V | 1.2 | 1.08 | 1.32 |
+| offset | offset.offset_mv, 30 samples | +/-8 mV | OFFSET_FIGURE | | |
+| bias_settle | bias_start.settle_us | 10 us | 4.12 | 4.28 | 3.16 |
+| ota_dm_gain | ota_loop.dm_gain_db | 60 dB | 71.2 | 72.8 | 62.3 |
+| ota_dm_phase | ota_loop.dm_pm_deg | 60 deg | 69.0 | 71.1 | 66.9 |
+| ota_cm_gain | ota_loop.cm_gain_db | 60 dB | 64.9 | 66.6 | 63.6 |
+| ota_cm_phase | ota_loop.cm_pm_deg | 60 deg | 78.5 | 78.5 | 78.9 |
+| ota2_dm_phase | ota2_loop.dm_pm_deg | 60 deg | 71.4 | 72.5 | 69.8 |
+| ota2_cm_phase | ota2_loop.cm_pm_deg | 60 deg | 69.2 | 67.9 | 69.1 |
 | clock_gap_min, clock_gap_max | clkgen.gap_min_ns, gap_max_ns | 10 to 30 ns | 14.9, 19.7 | 20.6, 27.3 | 11.0, 14.8 |
 | clock_overlap, strobe_window, clock_disabled | clkgen.overlap_count, strobe_overlap, disabled_errors | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
-| comparator_decision | comparator.t_decide_ns at 1 mV | 15 ns | 1.11 | | 0.79 |
-| comparator_errors | comparator.wrong_decisions | 0 | 0 | | 0 |
+| switch_resistance | switch.ron_max_kohm, 0.1 to 1.0 V | 20 kOhm | 4.43 | 13.57 | 2.85 |
+| comparator_decision | comparator.t_decide_ns at 1 mV | 15 ns | 1.11 | 2.08 | 0.79 |
+| comparator_errors | comparator.wrong_decisions | 0 | 0 | 0 | 0 |
 
-The whole-circuit conversions stop with "timestep too small" before READY at every corner with
-the present step settings (Design notes, Whole-circuit runs), so the rows of the main function
-and the converting current have no figure yet. The other rows' figures are printed by
-`signoff run` in CI, and every row not met or not built stands with its reason in
-`signoff/pending`, which CI prints.
+The whole-circuit conversions stop with "timestep too small" before READY, or at ff_hot reach
+READY with the comparator output at mid-supply in some cycles, so the rows of the main
+function, the converting current and the wake-up have no figure yet (Design notes,
+Whole-circuit runs). Every row not met or not built stands with its reason in
+`signoff/pending`, which CI prints. The OTA rows of the first integrator are held to the
+schematic until integrator 1 is drawn and extracted.
 
 ## Blocks
 
 | cell | source | contents |
 |---|---|---|
 | bias | `xschem/bias.sch` | beta multiplier on rppd, start-up, power-down switch, clamps, OTA bias voltages |
-| clkgen | `xschem/clkgen.sch` | two-NAND non-overlapping clock with early phases, phi2d and enable |
+| clkgen | `xschem/clkgen.sch` | non-overlapping clock (NOR form of the two-NAND loop) with RC gap ramps, early phases, phi2d, the comparator strobe and enable |
 | integrator1 | `xschem/integrator1.sch` | folded-cascode OTA, switched-capacitor CMFB, Cin, Cdac, Cint1, switches |
 | integrator2 | `xschem/integrator2.sch` | the same OTA and CMFB, Cs2, Cint2, switches |
-| comparator | `xschem/comparator.sch` | Cff1, Cff2, StrongARM latch, NAND SR latch |
+| comparator | `xschem/comparator.sch` | Cff1, Cff2, StrongARM latch, NAND SR latch cleared by pd |
 | adc_core | `spice/adc_core.spice` | the blocks joined, with the sequencer through d_cosim |
 | sequencer | `rtl/sequencer.sv` | synthesisable SystemVerilog |
 
-`monitor_adc/` holds the Python decimator, the ideal loop and the measurement that decodes a
-whole-circuit run. The testbenches are plain ngspice decks in `benches/`.
+`monitor_adc/` holds the Python decimator, the ideal loop, the measurement that decodes a
+whole-circuit run and the mid_scale bench, which writes and runs its own deck around the
+netlist that signoff gives it. The testbenches are plain ngspice decks in `benches/`.
 
 ## Tools
 
@@ -67,7 +86,8 @@ means that every failing item is on the list of open items in `signoff/pending`.
 
 ## Commands
 
-Run one conversion at the typical corner, 0.55 V, and print its code:
+Run one conversion at the typical corner, 0.55 V, and print its code (with the present step
+settings this run stops with "timestep too small" at 31.8 us, Design notes, Whole-circuit runs):
 
     make convert
 

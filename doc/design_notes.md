@@ -183,12 +183,17 @@ select gates to mid-supply. The convert rows stay in the list of open items unti
 through at every corner.
 
 **Offset bench cost.** The comparator's latch, as part of integrator 1's load, added run time
-and the same stops to each of the 30 samples without changing what x1 sees. The bench now loads
-x1 with integrator 2 and the comparator's Cff1 capacitors and runs at the default tolerances:
-4.5 CPU minutes a sample at tt. It now measures the drift over 16 cycles at VCM and 16 at VCM +
-10 mV, where it used 32 and 32, so a sample takes about 42 cycles in place of 74. In the second
-clean-clone CI run of 2026-12-23 it gave -2.22 to 2.44 mV, sigma 1.15 mV, over the 30 samples,
-with a gain of 0.365 a cycle in each.
+and the same stops to each of the 30 samples without changing what x1 sees, so the bench loads
+x1 with integrator 2 and the comparator's Cff1 capacitors. At reltol 1e-4 and 10 ns steps, 42
+cycles (16 at VCM and 16 at VCM + 10 mV) took more than 3.4 CPU minutes a sample with the new
+clock generator. The bench now runs at reltol 1e-3 over 8 and 8 cycles, with the reset released
+at 6.26 us. With 20 ns steps one of 30 samples (sample 11) stopped with "timestep too small" at
+13.8 us, and the other 29 gave -4.28 to 4.29 mV, sigma 1.81 mV (`signoff sim
+signoff/monitor_adc.toml offset --corner tt --samples 30`, 2026-12-23). Sample 11 ran through
+with 10 ns steps (0.59 mV), but the same 30 samples with 10 ns steps stopped in samples 2, 5
+and 22, ngspice naming vcm, and the other 27 gave -4.28 to 4.29 mV, sigma 1.78 mV. The bench
+keeps 20 ns steps, which cost the same (31 CPU minutes for 30 samples), and the offset row stays
+open until every sample runs.
 
 **Offset samples with no operating point.** In the CI run of 2026-12-23, 9 of the 30 samples
 (2, 5, 11, 15, 19, 20, 21, 28 and 30) found no operating point at full supply: gmin stepping,
