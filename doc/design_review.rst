@@ -170,9 +170,10 @@ CI.
        script runs under a time-out.
      - The CPU total of a clean-clone CI pass and a per-bench CPU table in the README's CI
        section.
-     - Not yet. The README's CI section gives the CPU figures measured so far, with earlier
-       step settings, and has no per-bench table. The CI time is an open item in
-       ``signoff/pending`` (ci_time).
+     - Partly. The README's CI section gives the CPU total of a clean-clone CI pass and the
+       time of each bench in it, but most whole-circuit runs stopped early in that pass, and a
+       pass in which they run through is estimated near 180 CPU minutes. The CI time is an
+       open item in ``signoff/pending`` (ci_time).
    * - 14
      - With agreement moved to the first conversion after EN to save time, a model reading
        2048 and a first conversion carrying a -0.43 mV wake error (2045) pass wakeup and fail

@@ -52,10 +52,11 @@ printed them), the powerdown rows from `signoff sim signoff/monitor_adc.toml pow
 | comparator_decision | comparator.t_decide_ns at 1 mV | 15 ns | 1.11 | 2.08 | 0.79 |
 | comparator_errors | comparator.wrong_decisions | 0 | 0 | 0 | 0 |
 
-The whole-circuit conversions stop with "timestep too small" before READY, or at ff_hot reach
-READY with the comparator output at mid-supply in some cycles, so the rows of the main
-function, the converting current and the wake-up have no figure yet (Design notes,
-Whole-circuit runs). Every row not met or not built stands with its reason in
+Most whole-circuit conversions stop with "timestep too small" before READY. The tt conversion at
+0.1141724 V reached READY with CODE 3962 against 64 after its loop overloaded, and the ff_hot
+conversions at the range ends reached READY with the comparator output at mid-supply in some
+cycles, which the measurement refuses. The rows of the main function, the converting current
+and the wake-up therefore have no figure yet (Design notes, Whole-circuit runs). Every row not met or not built stands with its reason in
 `signoff/pending`, which CI prints. The OTA rows of the first integrator are held to the
 schematic until integrator 1 is drawn and extracted.
 
@@ -101,7 +102,29 @@ Run the tests (Python and the Icarus testbench of the sequencer):
 
 `.ci/run` bounds each step with a time-out and prints its time. The whole-circuit benches run
 with gear integration, reltol 1e-3, abstol 1e-10, vntol 1e-5, chgtol 1e-12, rshunt 1e12, trtol 7
-for the XSPICE devices (`set xtrtol=7`) and a 20 ns maximum step. On 30 us of the convert deck
-these ran at 1.0 to 1.5 CPU seconds a microsecond at tt and ss_cold, against 3.6 with ngspice's
-default charge tolerance (Design notes, Whole-circuit runs). The CPU total of a clean-clone CI is
-not measured yet.
+for the XSPICE devices (`set xtrtol=7`) and a 20 ns maximum step. On 12 us of the convert deck
+at tt these took 12.7 CPU seconds against 35 with ngspice's default charge tolerance, and trtol
+1 nearly doubled the time (Design notes, Whole-circuit runs).
+
+The clean-clone CI run of commit c41bc64 on 2026-12-23 took 881 s of wall time and 5425 CPU
+seconds (90 CPU minutes, user and sys) on an 8-core machine, about 45 minutes on 2 cores. The
+table gives the wall seconds of each bench's runs in that pass, summed, with eight runs sharing
+eight cores. Most whole-circuit runs stopped early, so a pass in which they run through will
+cost more: a whole conversion took 474 to 549 s there, and a mid_scale run is twice as long,
+which puts such a pass near 180 CPU minutes, over the 150 that CI allows.
+
+| bench | runs | seconds | note |
+|---|---|---|---|
+| convert | 9 | 2080 | three reached READY (tt at 0.1141724 V, ff_hot at 0.1141724 and 0.9858276 V), six stopped at 11.8 to 262 us |
+| mid_scale | 3 | 451 | all three stopped, ff_hot at 262 us |
+| powerdown | 3 | 133 | 45 us each |
+| offset | 30 | 2060 | one sample stopped |
+| ota_loop | 3 | 222 | |
+| ota2_loop | 3 | 80 | |
+| bias_start | 3 | 108 | |
+| clkgen | 3 | 265 | |
+| comparator | 3 | 415 | |
+| switch | 3 | 3 | |
+
+The first clean-clone CI run, of commit 7aec9ab without the powerdown, offset and mid_scale
+benches, took 570 s of wall time and 3140 CPU seconds.

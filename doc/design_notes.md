@@ -182,6 +182,18 @@ at its metastable point, which a real latch leaves through noise. That point dri
 select gates to mid-supply. The convert rows stay in the list of open items until the runs go
 through at every corner.
 
+**Wrong code at the range end.** In the clean-clone CI run of commit c41bc64 the tt conversion
+at 0.1141724 V reached READY with CODE 3962 against 64. Its decision stream was mixed for about
+55 cycles and then all ones to the end (density 0.92), the pattern of a loop that has lost its
+integrators to overload, and the ff_hot conversions at 0.1141724 and 0.9858276 V returned 218
+and 2915 with 108 and 43 decisions at mid-supply. In a diagnostic copy of the deck without the
+sequencer (pd, clk_en and int_reset from sources, no XSPICE device) the same circuit at
+0.1141724 V gave 1 one in 30 cycles with the real clock generator, and 4 in 30 with ideal
+phases, so the first cycles follow the input. The x1 record of an ff_hot run reached -0.71 V
+differential, beyond the 0.40 V that the loop equations keep. The cause is not found yet. The
+same deck without the sequencer also stopped with "timestep too small" (vrefp), so the stops
+are analog and not from d_cosim.
+
 **Offset bench cost.** The comparator's latch, as part of integrator 1's load, added run time
 and the same stops to each of the 30 samples without changing what x1 sees, so the bench loads
 x1 with integrator 2 and the comparator's Cff1 capacitors. At reltol 1e-4 and 10 ns steps, 42
