@@ -187,9 +187,10 @@ at 0.1141724 V reached READY with CODE 3962 against 64. Its decision stream was 
 55 cycles and then all ones to the end (density 0.92), the pattern of a loop that has lost its
 integrators to overload, and the ff_hot conversions at 0.1141724 and 0.9858276 V returned 218
 and 2915 with 108 and 43 decisions at mid-supply. In a diagnostic copy of the deck without the
-sequencer (pd, clk_en and int_reset from sources, no XSPICE device) the same circuit at
-0.1141724 V gave 1 one in 30 cycles with the real clock generator, and 4 in 30 with ideal
-phases, so the first cycles follow the input. The x1 record of an ff_hot run reached -0.71 V
+sequencer (pd, clk_en and int_reset from sources, no XSPICE device) and with ideal clock
+phases, the circuit gave 4 ones in the first 30 cycles at 0.1141724 V and 51 in 59 at 0.9858276
+V, so the first cycles follow the input there. The same copy with the real clock generator
+stopped at 4.8 us at 0.1141724 V, so it gave no comparison. The x1 record of an ff_hot run reached -0.71 V
 differential, beyond the 0.40 V that the loop equations keep. The cause is not found yet. The
 same deck without the sequencer also stopped with "timestep too small" (vrefp), so the stops
 are analog and not from d_cosim.
