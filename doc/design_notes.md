@@ -167,10 +167,11 @@ ngspice fell back on its transient operating point, which failed at ss_cold with
 The capacitor nodes between open switches have no DC path in power-down. rshunt 1e12 (1 TOhm
 from every node to ground) gives them one, and the operating point then converged directly.
 
-**Stops that remain.** With the settings above, 18 runs of 30 to 272 us stopped with "timestep
-too small", ngspice naming no node or vrefp or vrefn. The stops fall 1.5 ns into the CLK falling
-edge (with 5 ns edges), where the clock generator's first gates switch and the strobe and latch
-follow, or 17.4 to 17.6 ns after it, at the phi2 request. Each stop repeated exactly on the same
+**Stops that remain.** With the settings above, most runs of 30 to 272 us stopped with
+"timestep too small", ngspice naming no node or vrefp, vrefn or vcm (the runs were not counted
+one by one). Most stops fall 1.5 ns into the CLK falling edge (with 5 ns edges), where the clock
+generator's first gates switch and the strobe and latch follow, or 17.4 to 17.6 ns after it, at
+the phi2 request; a few fell elsewhere, such as 3.5 ns into a rising edge. Each stop repeated exactly on the same
 deck, and any small change moved it: 1 fF on every gate stack node, 20 fF on the latch nodes,
 KLU, pivrel 1e-2, gmin 1e-10, trap, maxord 1, trtol 50, a 1 kOhm CLK source, slower CLK edges,
 a 25 ns d_cosim delay or a separate node for the sequencer's CLK bridge each removed one stop
