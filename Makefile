@@ -32,7 +32,9 @@ test: all
 	$(PY) -m pytest -q tests
 
 convert: all
-	signoff sim signoff/monitor_adc.toml convert --corner tt --at vin=0.55 --out build/convert
+	$(PY) -m monitor_adc.follow 'build/convert/spec/convert/*/run.log' \
+		signoff sim signoff/monitor_adc.toml convert --corner tt --at vin=0.55 --out build/convert; \
+	status=$$?; grep -h '^code = ' build/convert/spec/convert/*/post.log 2>/dev/null; exit $$status
 
 signoff: all
 	signoff run signoff/monitor_adc.toml

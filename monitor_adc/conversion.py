@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from .decimator import CODE_MAX, CONVERT_CYCLES, decode, double_sum
+from .decisions import RAW, RecordError, decision_figures, read_raw
 
 INPUT_LOW = Fraction("0.1")
 INPUT_SPAN = Fraction("0.9")
@@ -15,10 +16,6 @@ CODE_BITS = 12
 
 # a level closer than this share of the supply to mid-rail is no logic level
 MARGIN = 0.25
-
-
-class RecordError(Exception):
-    """The record can't give a conversion: it is missing, cut short or garbled."""
 
 
 def ideal_code(vin):
@@ -107,10 +104,16 @@ def checked_codes(record, analog_supply, logic_supply, wanted):
     return codes
 
 
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="figures of a whole-circuit run")
     parser.add_argument("bench", choices=["convert"])
     parser.add_argument("--record", default="record.txt")
+    parser.add_argument("--raw", default=RAW)
     arguments = parser.parse_args(argv)
 
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -120,15 +123,18 @@ def main(argv=None):
     try:
         record = read_record(folder / arguments.record)
         (code,) = checked_codes(record, analog_supply, logic_supply, 1)
-        expected = ideal_code(os.environ["SIGNOFF_VIN"])
         stream, _ = conversions(record, analog_supply, logic_supply)[0]
-        print(f"d_sum = {double_sum(stream)}")
-        print(f"code = {code}")
-        print(f"expected_code = {expected}")
-        print(f"error_lsb = {abs(code - expected)}")
+        expected = ideal_code(os.environ["SIGNOFF_VIN"])
+        figures = decision_figures(read_raw(folder / arguments.raw), os.environ["SIGNOFF_CORNER"], analog_supply)
     except RecordError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+
+    print(f"code = {code}")
+    print(f"expected_code = {expected}")
+    print(f"error_lsb = {abs(code - expected)}")
+    print(f"d_sum = {double_sum(stream)}")
+    print_figures(figures)
     return 0
 
 

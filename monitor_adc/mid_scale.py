@@ -6,10 +6,12 @@ import subprocess
 import sys
 from pathlib import Path
 
-from .conversion import RecordError, checked_codes, read_record
+from .conversion import RecordError, checked_codes, ideal_code, print_figures, read_record
+from .decisions import RAW, RAW_VECTORS, converting_current, decision_figures, read_raw
 
 ROOT = Path(__file__).resolve().parent.parent
 RUN_US = 540
+MID_CODE = ideal_code("0.55")
 RECORDED = ["v(xadc.d)", "v(xadc.int_reset)", "v(ready)"] + [f"v(code{bit})" for bit in range(12)]
 
 # ngspice's own words for a run that did not reach its end
@@ -24,16 +26,21 @@ def core_text():
 def deck_text(header, netlist):
     circuit = (ROOT / "benches/whole_circuit.inc").read_text()
     circuit = re.sub(r"(?m)^\.include .*adc_core\.spice$", lambda _: core_text(), circuit)
+    clock = (ROOT / "benches/clock.inc").read_text()
     signals = " ".join(RECORDED)
+    vectors = " ".join(RAW_VECTORS)
     return f"""mid_scale: two conversions back to back at 0.55 V
 .include {header}
 .include {netlist}
-.param vin=0.55 clock_cycles=1000 en_fall=1
+.param vin=0.55 en_fall=1
 {circuit}
+{clock}
 .tran 1u {RUN_US}u 0 20n
+.save {vectors}
 
 .control
 run
+write {RAW} {vectors}
 set wr_singlescale
 set wr_vecnames
 linearize {signals}
@@ -60,12 +67,19 @@ def main():
 
     try:
         first, settled = checked_codes(read_record(folder / "record.txt"), analog_supply, logic_supply, 2)
+        raw = read_raw(folder / RAW)
+        idd = converting_current(raw, logic_supply)
+        figures = decision_figures(raw, os.environ["SIGNOFF_CORNER"], analog_supply)
     except RecordError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+
     print(f"code_first = {first}")
     print(f"code_settled = {settled}")
+    print(f"error_lsb = {abs(first - MID_CODE)}")
+    print(f"idd_ua = {idd:.3f}")
     print(f"wake_lsb = {abs(first - settled)}")
+    print_figures(figures)
     return 0
 
 

@@ -1,48 +1,18 @@
-import numpy as np
+import re
+from pathlib import Path
+
 import pytest
+from records import SUPPLY, Waveforms, three_strobes, write_raw, write_record
 
 from monitor_adc import conversion
 from monitor_adc.conversion import RecordError, checked_codes, ideal_code, read_record
+from monitor_adc.decisions import RAW_VECTORS
 
-SUPPLY = 1.2
+BENCHES = Path(__file__).resolve().parents[1] / "benches"
 
 # first 128 decisions high: D = 128 * 255 - 128 * 127 / 2 = 24512, code = 2048 + floor(128 * 8192 / 765) = 3418
 HALF_HIGH = [1] * 128 + [0] * 128
 HALF_HIGH_CODE = 3418
-
-
-def write_record(path, streams, codes, reset_cycles=12, drop=None, garble=None):
-    """A record as the convert deck writes it: one sample a cycle, in phi2."""
-    rows = []
-
-    def add(reset, ready, decision, code):
-        rows.append([reset, ready, decision, *[(code >> bit) & 1 for bit in range(12)]])
-
-    held = 0
-    for stream, code in zip(streams, codes):
-        for _ in range(reset_cycles):
-            add(1, 0, 0, held)
-        for decision in stream:
-            add(0, 0, decision, held)
-        held = code
-        add(1, 1, 0, held)
-        reset_cycles = 1
-    for _ in range(3):
-        add(1, 0, 0, held)
-
-    volts = np.array(rows, dtype=float) * SUPPLY
-    if drop:
-        volts = np.delete(volts, drop, axis=1)
-    names = ["int_reset", "ready", "d"] + [f"code{bit}" for bit in range(12)]
-    if drop:
-        names = [name for index, name in enumerate(names) if index != drop]
-    times = np.arange(len(volts)) * 1e-6
-    lines = [" ".join(["time", *(f"v(xadc.{name})" if name in ("d", "int_reset") else f"v({name})" for name in names)])]
-    lines += [" ".join(f"{value:.6e}" for value in [time, *row]) for time, row in zip(times, volts)]
-    if garble:
-        lines[garble] = "1.0e-06 0.0 nan-ish"
-    path.write_text("\n".join(lines) + "\n")
-    return path
 
 
 def test_ideal_code_known_points():
@@ -106,25 +76,74 @@ def test_mid_rail_sample_is_no_level(tmp_path):
         checked_codes(record, SUPPLY, SUPPLY, 1)
 
 
-def test_command_prints_absolute_error(tmp_path, monkeypatch, capsys):
-    write_record(tmp_path / "record.txt", [HALF_HIGH], [HALF_HIGH_CODE])
+def write_decisions(folder):
+    return write_raw(folder / "decisions.raw", three_strobes().vectors())
+
+
+@pytest.fixture
+def bench_folder(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(SUPPLY))
     monkeypatch.setenv("SIGNOFF_VDDD", str(SUPPLY))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    return tmp_path
+
+
+def test_command_prints_absolute_error(bench_folder, monkeypatch, capsys):
+    write_record(bench_folder / "record.txt", [HALF_HIGH], [HALF_HIGH_CODE])
+    write_decisions(bench_folder)
     monkeypatch.setenv("SIGNOFF_VIN", "0.9858276")
     assert conversion.main(["convert"]) == 0
-    printed = capsys.readouterr().out
-    assert "code = 3418" in printed
-    assert f"error_lsb = {4031 - 3418}" in printed
+    printed = capsys.readouterr().out.splitlines()
+    assert printed == [
+        "code = 3418",
+        "expected_code = 4031",
+        f"error_lsb = {4031 - 3418}",
+        f"d_sum = {128 * 255 - 128 * 127 // 2}",
+        "wrong_decisions = 1",
+        "mid_level_decisions = 0",
+        "strobes = 3",
+    ]
 
     monkeypatch.setenv("SIGNOFF_VIN", "0.1141724")
     assert conversion.main(["convert"]) == 0
     assert f"error_lsb = {3418 - 64}" in capsys.readouterr().out
 
 
-def test_command_fails_without_record(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", str(SUPPLY))
+def test_command_fails_without_record(bench_folder, monkeypatch, capsys):
+    write_decisions(bench_folder)
     monkeypatch.setenv("SIGNOFF_VIN", "0.55")
     assert conversion.main(["convert"]) == 1
     assert "no record" in capsys.readouterr().err
+
+
+def test_command_fails_without_raw_file(bench_folder, monkeypatch, capsys):
+    write_record(bench_folder / "record.txt", [HALF_HIGH], [HALF_HIGH_CODE])
+    monkeypatch.setenv("SIGNOFF_VIN", "0.55")
+    assert conversion.main(["convert"]) == 1
+    captured = capsys.readouterr()
+    assert "no raw file" in captured.err
+    assert captured.out == ""
+
+
+def test_command_fails_on_a_raw_file_without_strobes(bench_folder, monkeypatch, capsys):
+    write_record(bench_folder / "record.txt", [HALF_HIGH], [HALF_HIGH_CODE])
+    write_raw(bench_folder / "decisions.raw", Waveforms(2).vectors())
+    monkeypatch.setenv("SIGNOFF_VIN", "0.55")
+    assert conversion.main(["convert"]) == 1
+    assert "strobe never rises" in capsys.readouterr().err
+
+
+def test_convert_deck_saves_and_writes_every_vector():
+    deck = (BENCHES / "convert.sp").read_text()
+    assert f"write decisions.raw {' '.join(RAW_VECTORS)}\n" in deck
+
+    # .save lines of the deck and of the circuit it includes
+    saved = set()
+    for text in (deck, (BENCHES / "whole_circuit.inc").read_text()):
+        for line in re.findall(r"(?im)^\.save (.*)$", text):
+            saved.update(line.split())
+    assert set(RAW_VECTORS) <= saved
+
+    includes = re.findall(r"(?im)^\.include (\S+)$", deck)
+    assert includes == ["whole_circuit.inc", "clock.inc"]
