@@ -1,14 +1,34 @@
 convert: first conversion after EN at {vin}
 
-.param clock_cycles=1000 en_fall=1
+.param en_fall=1
 .include whole_circuit.inc
+.include clock.inc
 .tran 1u 272u 0 20n
+.save v(xadc.strobe) v(xadc.xcmp.top_p) v(xadc.xcmp.top_n) v(xadc.xcmp.latch_p) v(xadc.xcmp.latch_n) v(xadc.db)
 
 .control
+* a progress line every 20 us, which make convert prints from the log
+let mark = 20e-6
+while mark < 272e-6
+  stop when time = $&mark
+  let mark = mark + 20e-6
+end
 run
-meas tran idd_mean avg i(vdda) from=10.25u to=266.25u
-let idd_ua = -idd_mean * 1e6
-print idd_ua
+let mark = 20e-6
+while mark < 272e-6
+  * a run that an error ended short of the mark would start again on resume
+  let simulated = time[length(time) - 1]
+  if simulated < mark - 1e-9
+    break
+  end
+  let simulated_us = simulated * 1e6
+  echo "simulated $&simulated_us us of 272 us"
+  resume
+  let mark = mark + 20e-6
+end
+
+* every accepted point, for the comparator decisions and the supply current
+write decisions.raw v(xadc.strobe) v(xadc.xcmp.top_p) v(xadc.xcmp.top_n) v(xadc.xcmp.latch_p) v(xadc.xcmp.latch_n) v(xadc.d) v(xadc.db) v(xadc.int_reset) v(ready) i(vdda)
 
 * one sample a cycle for the decimator check
 set wr_singlescale

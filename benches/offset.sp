@@ -16,10 +16,24 @@ rrn vrnx vrefn 50
 vinsrc vinx 0 pwl(0 0.55 14.25u 0.55 14.252u 0.56)
 rin vinx vin 1k
 
-* clock rises at 0.25 us + k us
-vclk clk_source 0 pulse(0 {vdd} 0.25u 2n 2n 498n 1u)
-rclk clk_source clk 100
-xclkgen vdda 0 clk vdda phi1 phi1b phi1e phi2 phi2b phi2e phi2eb phi2d phi2db strobe clkgen
+* bench phases as the clock generator makes them at tt: clk rises at 0.25 us + k us, 1 ns edges,
+* early phases one stage ahead, 15 ns gaps, phi2d rising 2 ns after phi2
+vphi2e phi2e_source 0 pwl(0u {vdd} 0.25u {vdd} 0.251u {vdd} 0.252u 0 0.769u 0 0.77u {vdd} 1.25u {vdd}) r=0.25u
+rphi2e phi2e_source phi2e 100
+vphi2b phi2b_source 0 pwl(0u 0 0.25u 0 0.252u 0 0.253u {vdd} 0.77u {vdd} 0.771u 0 1.25u 0) r=0.25u
+rphi2b phi2b_source phi2b 100
+vphi2 phi2_source 0 pwl(0u {vdd} 0.25u {vdd} 0.253u {vdd} 0.254u 0 0.771u 0 0.772u {vdd} 1.25u {vdd}) r=0.25u
+rphi2 phi2_source phi2 100
+vphi2d phi2d_source 0 pwl(0u {vdd} 0.25u {vdd} 0.253u {vdd} 0.254u 0 0.773u 0 0.774u {vdd} 1.25u {vdd}) r=0.25u
+rphi2d phi2d_source phi2d 100
+vphi2db phi2db_source 0 pwl(0u 0 0.25u 0 0.253u 0 0.254u {vdd} 0.773u {vdd} 0.774u 0 1.25u 0) r=0.25u
+rphi2db phi2db_source phi2db 100
+vphi1e phi1e_source 0 pwl(0u 0 0.25u 0 0.269u 0 0.27u {vdd} 0.751u {vdd} 0.752u 0 1.25u 0) r=0.25u
+rphi1e phi1e_source phi1e 100
+vphi1b phi1b_source 0 pwl(0u {vdd} 0.25u {vdd} 0.27u {vdd} 0.271u 0 0.752u 0 0.753u {vdd} 1.25u {vdd}) r=0.25u
+rphi1b phi1b_source phi1b 100
+vphi1 phi1_source 0 pwl(0u 0 0.25u 0 0.271u 0 0.272u {vdd} 0.753u {vdd} 0.754u 0 1.25u 0) r=0.25u
+rphi1 phi1_source phi1 100
 
 * decisions alternate every cycle, changing after phi1 like the comparator latch
 vd d 0 pulse(0 {vdd} 0.77u 2n 2n 998n 2u)

@@ -2,12 +2,9 @@
 
 * vdd, vddd and vin are the run's parameters, set by signoff
 
-* gear integration: trapezoidal steps left floating stack nodes ringing and stopped runs with
-* "timestep too small" inside a comparator decision (Design notes, Whole-circuit runs).
-* vntol 10 uV and abstol 0.1 nA (defaults 1 uV, 1 pA) cut the cost of each Newton iteration by a
-* third with the same iteration count; reltol 1e-3 is ngspice's default, set here over the
-* configuration's block setting.
-.options method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-12 rshunt=1e12
+* accurate settings: looser charge or truncation tolerances let a decided latch flip inside one
+* long step while the strobe is high (Design notes, Whole-circuit runs)
+.options method=gear reltol=1e-3 abstol=1e-12 vntol=1e-6 chgtol=1e-16 rshunt=1e12
 .include ../spice/adc_core.spice
 
 vdda vdda 0 {vdd}
@@ -21,9 +18,6 @@ rcm vcm_source vcm 50
 vin_source vin_source 0 {vin}
 rin vin_source vin 1k
 
-* clock rises at 0.25 us + k us, so whole-microsecond samples fall in phi2
-vclk clk_source 0 pulse(0 {vddd} 0.25u 5n 5n 495n 1u {clock_cycles})
-rclk clk_source clk 100
 ven en_source 0 pwl(0 0 1u 0 1.002u {vddd} {en_fall} {vddd} {en_fall + 2n} 0)
 ren en_source en 100
 vrst rst_source 0 pwl(0 0 0.2u 0 0.202u {vddd})

@@ -5,14 +5,14 @@
 
 * bias and phases
 xbias VDDA VSSA pd vbp vbpc vfold vbn bias
-xclkgen VDDA VSSA CLK clk_en phi1 phi1b phi1e phi2 phi2b phi2e phi2eb phi2d phi2db strobe clkgen
+xclkgen VDDA VSSA CLK clk_en done phi1 phi1b phi1e phi2 phi2b phi2e phi2eb phi2d phi2db strobe clkgen
 
 * loop
 xint1 VDDA VSSA VIN VCM VREFP VREFN d db phi1 phi1b phi1e phi2 phi2b phi2e phi2d phi2db int_reset
 + vbp vbpc vfold vbn sum1p sum1n x1p x1n x1p x1n cm1 cm1 integrator1
 xint2 VDDA VSSA x1p x1n VCM phi1 phi1b phi1e phi2 phi2b phi2e int_reset
 + vbp vbpc vfold vbn sum2p sum2n x2p x2n x2p x2n cm2 cm2 integrator2
-xcmp VDDA VSSA x1p x1n x2p x2n VCM phi1 phi1b strobe phi2 phi2b phi2eb d db pd comparator
+xcmp VDDA VSSA x1p x1n x2p x2n VCM phi1 phi1b strobe phi2 phi2b phi2eb d db pd done comparator
 
 * sequencer
 * One threshold a bridge: with a band between in_low and in_high a clock edge passes through x,

@@ -15,10 +15,10 @@ T {top plates reset to VDDA in phi2e, so the nmos pair starts at full gate drive
 T {and the pmos reset passes VDDA with no threshold loss} 640 -270 0 0 0.2 0.2 {}
 T {l=0.25u keeps the off current near 0.1 nA at ff_hot while the top plates hold the sum} 640 -150 0 0 0.2 0.2 {}
 T {strobe window} 880 -560 0 0 0.3 0.3 {}
-T {strobe from the clock generator: evaluates from phi1e falling until clk rises, and is low in phi1 and in power-down} 880 -540 0 0 0.2 0.2 {}
-T {a latch left evaluating in power-down with equal inputs} 880 -520 0 0 0.2 0.2 {}
-T {can rest at its metastable point (130 uA in simulation)} 880 -500 0 0 0.2 0.2 {}
-T {4u/0.2u in two fingers, 0.8 um2 each for a few mV of offset} 1060 330 0 0 0.2 0.2 {}
+T {the clock generator raises the strobe as phi1e falls and drops it three gates after done,} 880 -540 0 0 0.2 0.2 {}
+T {so the latch is reset right after its decision and in power-down} 880 -520 0 0 0.2 0.2 {}
+T {4u/0.2u in two fingers; Minn 5% wider gives a designed offset of a few mV,} 1060 330 0 0 0.2 0.2 {}
+T {so an exactly balanced input still decides d = 0 within the strobe} 1060 350 0 0 0.2 0.2 {}
 T {2u tail, 3 ns decision at 1 mV and ss_cold} 1240 450 0 0 0.2 0.2 {}
 T {1u cross pair, 0.5u resets} 1340 100 0 0 0.2 0.2 {}
 T {buffers give both latch outputs the same load, which the sr latch alone would make state-dependent} 1660 -220 0 0 0.2 0.2 {}
@@ -39,6 +39,7 @@ C {ipin.sym} -400 20 0 0 {name=p15 lab=phi2eb}
 C {opin.sym} -400 50 0 0 {name=p16 lab=d}
 C {opin.sym} -400 80 0 0 {name=p17 lab=db}
 C {ipin.sym} -400 110 0 0 {name=p18 lab=pd}
+C {opin.sym} -400 140 0 0 {name=p19 lab=done}
 C {comparator_tg.sym} 0 -200 0 0 {name=xs1p}
 C {lab_pin.sym} -40 -200 0 0 {name=l1 sig_type=std_logic lab=x1p}
 C {lab_pin.sym} 40 -200 0 1 {name=l2 sig_type=std_logic lab=bottom1_p}
@@ -133,7 +134,7 @@ C {lab_pin.sym} 1120 250 0 1 {name=l73 sig_type=std_logic lab=drain_p}
 C {lab_pin.sym} 1080 280 0 0 {name=l74 sig_type=std_logic lab=top_p}
 C {lab_pin.sym} 1120 310 0 1 {name=l75 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1120 280 0 1 {name=l76 sig_type=std_logic lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 280 0 0 {name=Minn l=0.2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 280 0 0 {name=Minn l=0.2u w=4.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 250 0 1 {name=l77 sig_type=std_logic lab=drain_n}
 C {lab_pin.sym} 1280 280 0 0 {name=l78 sig_type=std_logic lab=top_n}
 C {lab_pin.sym} 1320 310 0 1 {name=l79 sig_type=std_logic lab=tail}
@@ -227,6 +228,13 @@ C {lab_pin.sym} 2120 330 0 1 {name=l175 sig_type=std_logic lab=d}
 C {lab_pin.sym} 2080 360 0 0 {name=l176 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 2120 390 0 1 {name=l177 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 2120 360 0 1 {name=l178 sig_type=std_logic lab=VSSA}
+T {done: one side of the latch has fallen} 2060 440 0 0 0.2 0.2 {}
+C {comparator_nand2.sym} 2100 500 0 0 {name=xdone wn=0.6u}
+C {lab_pin.sym} 2060 490 0 0 {name=l300 sig_type=std_logic lab=set_n}
+C {lab_pin.sym} 2060 510 0 0 {name=l301 sig_type=std_logic lab=reset_n}
+C {lab_pin.sym} 2140 500 0 1 {name=l302 sig_type=std_logic lab=done}
+C {lab_pin.sym} 2100 460 0 1 {name=l303 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 2100 540 0 1 {name=l304 sig_type=std_logic lab=VSSA}
 C {comparator_nand2.sym} 2100 0 0 0 {name=xsr1 wn=0.6u}
 C {lab_pin.sym} 2060 -10 0 0 {name=l145 sig_type=std_logic lab=set_n}
 C {lab_pin.sym} 2060 10 0 0 {name=l146 sig_type=std_logic lab=db}

@@ -72,15 +72,38 @@ budget between ff_hot and ss_cold, so an rppd and cap_cmim delay sets it.
 **Clock generator cost in whole-circuit runs.** The first clock generator had four RC delay
 cells of one rppd and five cap_cmim each, and about 78 MOS. In a diagnostic copy of the convert
 deck its switching events took 60% of the run time, and every RC ramp and restoring inverter
-added a cluster of short steps to each cycle. It is now a NOR loop (the NOR form of the two-NAND
-loop) with three ramp cells of one rppd and one 216 fF cap_cmim each and about 52 MOS: each phase
-starts when the other phase has been low for the ramp's delay, the early phase leads its main
-phase by two inverter delays, and phi2d waits on a third ramp at its rising edge only. The
-comparator strobe is made here as well (next section). With 180 um of rppd in the two gap ramps
-the clkgen bench gives gaps of 14.9 to 19.5 ns at tt, 20.6 to 26.9 at ss_cold and 11.0 to 14.6 at
-ff_hot, phi2d 18.1 ns late at tt, no overlap and no phase in power-down (`signoff sim
-signoff/monitor_adc.toml clkgen --corner C`, schematic, 2026-12-23). 140 um gave 11.5 ns at tt and
-170 um 10.3 ns at ff_hot, too near the 10 ns floor.
+added a cluster of short steps to each cycle. The second form was a NOR loop with three ramp
+cells of one rppd and one 216 fF cap_cmim each and about 52 MOS, but each phase still passed a
+chain of seven to eight gates (request NAND, NOR, three inverters to the early phase, two more to
+the main phase and its complement), and phi2d waited on a third ramp. Under the accurate
+settings of the whole-circuit runs, 20 cycles of a conversion at 0.55 V and tt took 7.35
+CPU-seconds a cycle with 1,202 accepted and 473 rejected time points a cycle. By time after the
+clock edge, the accepted points fell 268 in the first 5 ns after CLK rises, 174 in the gap end
+15 to 25 ns later, 221 after CLK falls, 202 at the next gap end and 141 at the phi2d ramp 30 to
+40 ns after it, with about 200 elsewhere (scratch copy of the convert deck, schematic,
+2026-12-24, one run on an idle machine).
+
+The third form starts each phase in one NAND3 of its clock request, clk_en and the other
+phase's ramp, with the ramp on the input nearest the output. The early phase is the NAND3's
+inverter, its complement and the main phase hang one and two stages behind it, and phi2d is
+phi2 AND the held decision from one NAND2, so the third ramp and five gates in series are gone.
+The same 20 cycles took 5.5 CPU-seconds a cycle with 961 accepted and 374 rejected points: 199
+after CLK rises, 138 at the gap end, 296 after CLK falls (the phase chain together with the
+strobe, the latch, the SR latch and the held decision), 173 at the next gap end and about 150
+elsewhere. The points of each window are spread over 2 to 3 ns at 8 to 20 ps a step, one short
+burst for each gate that switches after the one before it.
+
+**Gap spread with the NAND3 threshold.** The NAND3's switching threshold is a larger share of
+the supply at ss_cold than at ff_hot, which widened the spread of the gap. With 150 um of rppd
+in each ramp the gap reached 9.18 ns at ff_hot, below the 10 ns floor, and 170 um gave 10.46 ns
+at ff_hot and 27.6 ns at ss_cold. 175 um sits between the limits: 14.3 to 20.5 ns at tt, 19.9 to
+28.1 at ss_cold and 10.8 to 15.8 at ff_hot (`signoff sim signoff/monitor_adc.toml
+clock_comparator --corner C`, schematic, 2026-12-24).
+
+**Strobe at enable.** With the held decision cleared only by phi1e, the latch was strobed once
+at the EN rise, while phi2e was already rising, and the strobe_window row read 1. The held
+decision is now set in power-down (en_n on its NOR3), so the first strobe follows the first
+phi1 after enable.
 
 ## Comparator
 
@@ -94,10 +117,25 @@ cycle. The clock generator now gives the strobe, NOR3(phi1e, phi2 request, clk h
 
 **Latch reset during the top-plate reset.** With the strobe held high through phi2, the top
 plates were pulled to VDDA by phi2e while the latch was still evaluating, and at ff_hot the
-decisions sampled in phi2 stayed at 1 for a whole conversion. The strobe now ends one gate
-after the phi2 request, before phi2e rises: it is high for 17.6 ns at tt, 24.2 at ss_cold and
-13.2 at ff_hot, from 0.2 to 0.3 ns after phi1e falls (clkgen bench, schematic). The SR latch
-holds d until the next decision.
+decisions sampled in phi2 stayed at 1 for a whole conversion. The strobe then ended one gate
+after the phi2 request, before phi2e rises, and was high for 13 to 24 ns.
+
+**Decided latch flipped while the strobe stayed high.** With the strobe held through the whole
+gap, a latch that had decided sat at its rails while the gap ramp's inverter and the phase
+chain switched, and with loose charge or truncation tolerances one long step carried it to the
+other state 13 to 22 ns after the strobe rose. In a 22 us run at tt under the accurate settings
+the gap-long strobe still gave 5 wrong decisions of 11 judged (scratch run of the redesign's
+measurement, schematic, 2026-12-24). The strobe is now self-timed: the clock generator raises
+it as phi1e falls and drops it three gates after the latch's done signal (its two outputs
+apart), and a held copy of done keeps it low until the next phi1e. It is high for 1.3 ns at tt,
+2.6 at ss_cold and 0.9 at ff_hot, and the SR latch holds d until the next decision.
+
+**Balanced input left at mid-supply.** With both integrators shorted in the wake and reset
+cycles the latch sees exactly equal inputs, and with no mismatch it rested at its metastable
+point with d and db near 0.57 V, which turns both DAC select gates half on. Minn is 5% wider
+than Minp (4.2 um against 4 um), which puts the trip point at +3.1 mV at the latch input at
+tt, +1.9 mV at ss_cold and +5.0 mV at ff_hot, so a balanced input decides d = 0 within 0.6 to
+1.7 ns. The loop suppresses this offset like its other second-stage errors.
 
 **SR latch at mid-supply before the first decision.** The latch's operating point at power-up
 can rest at d = db = 0.6 V, and nothing sets it until the first strobe. An NMOS driven by pd now
