@@ -20,6 +20,8 @@ RAIL_SHARE = 0.1
 
 # the latch is read at the last point with the strobe above this share of the supply
 STROBE_HIGH = 0.9
+
+# and its input where the strobe first rises through this share
 STROBE_START = 0.1
 
 

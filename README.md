@@ -25,20 +25,21 @@ CLK --> [clkgen] phases          [bias: beta multiplier, start-up, power-down, c
 
 ## Results
 
-Figures from the schematic (no layout is drawn yet). The block rows come from the clean-clone CI
-run of commit 7aec9ab on 2026-12-23 (`.ci/run`, whose `signoff run signoff/monitor_adc.toml`
-printed them), the powerdown rows from `signoff sim signoff/monitor_adc.toml powerdown --corner C
---at temp=85` and the offset row from `signoff sim signoff/monitor_adc.toml offset --corner tt
---samples 30`, both on the same day with the cells of that commit.
+Every figure below comes from the schematic (no layout is drawn yet), from the clean-clone CI
+run of commit 0de2713 on 2026-12-24 (`.ci/run`, whose `signoff run signoff/monitor_adc.toml`
+printed them). Whole-circuit figures come from the first conversion after EN, as the macro is
+used.
 
 | row | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| function_typical, mid_code, range_ends | convert.error_lsb | 12 LSB | no figure | no figure | no figure |
-| converting_current | convert.idd_ua at 0.55 V | 120 uA, tt | no figure | | |
-| wakeup | mid_scale.wake_lsb | 4 LSB | no figure | no figure | no figure |
-| powerdown_current | powerdown.idd_na at 85 C | 500 nA | 58.8 | 19.1 | 179.2 |
+| function_typical, mid_code | mid_scale.error_lsb (first conversion at 0.55 V) | 12 LSB | 1 | 0 | 1 |
+| range_ends, 0.1141724 V | convert.error_lsb (code 64) | 12 LSB | 1 | 1 | 2 |
+| range_ends, 0.9858276 V | convert.error_lsb (code 4031) | 12 LSB | 1 | 0 | 3 |
+| wakeup | mid_scale.wake_lsb | 4 LSB | 0 | 0 | 0 |
+| converting_current | mid_scale.idd_ua | 120 uA, tt | 44.1 | (28.2) | (64.0) |
+| powerdown_current | powerdown.idd_na at 85 C | 500 nA | 58.1 | 19.1 | 176.8 |
 | powerdown_pd | powerdown.pd_level at 85 C | at least 0.9 V | 1.2 | 1.08 | 1.32 |
-| offset | offset.offset_mv, 30 samples | +/-8 mV | OFFSET_FIGURE | | |
+| offset | offset.offset_mv, 30 samples | +/-8 mV | -3.30 to 3.51 | | |
 | bias_settle | bias_start.settle_us | 10 us | 4.12 | 4.28 | 3.16 |
 | ota_dm_gain | ota_loop.dm_gain_db | 60 dB | 71.2 | 72.8 | 62.3 |
 | ota_dm_phase | ota_loop.dm_pm_deg | 60 deg | 69.0 | 71.1 | 66.9 |
@@ -46,35 +47,45 @@ printed them), the powerdown rows from `signoff sim signoff/monitor_adc.toml pow
 | ota_cm_phase | ota_loop.cm_pm_deg | 60 deg | 78.5 | 78.5 | 78.9 |
 | ota2_dm_phase | ota2_loop.dm_pm_deg | 60 deg | 71.4 | 72.5 | 69.8 |
 | ota2_cm_phase | ota2_loop.cm_pm_deg | 60 deg | 69.2 | 67.9 | 69.1 |
-| clock_gap_min, clock_gap_max | clkgen.gap_min_ns, gap_max_ns | 10 to 30 ns | 14.9, 19.7 | 20.6, 27.3 | 11.0, 14.8 |
-| clock_overlap, strobe_window, clock_disabled | clkgen.overlap_count, strobe_overlap, disabled_errors | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+| clock_gap_min, clock_gap_max | clock_comparator.gap_min_ns, gap_max_ns | 10 to 30 ns | 14.3, 20.5 | 19.9, 28.1 | 10.8, 15.8 |
+| clock_overlap, strobe_window, clock_disabled, late_phase | clock_comparator.overlap_count, strobe_overlap, disabled_errors, phi2d_missing | 0 | 0 | 0 | 0 |
+| comparator_decision | clock_comparator.t_decide_ns | 15 ns | 0.62 | 1.65 | 0.42 |
+| comparator_errors, decision_levels | clock_comparator.wrong_decisions, mid_level_decisions | 0 | 0 | 0 | 0 |
+| convert_decisions, mid_scale_decisions | wrong decisions in each whole-circuit run | 0 | 0 | 0 | 0 |
+| convert_decision_levels, mid_scale_decision_levels | strobes leaving d or db off the rails | 0 | 0 | 0 | 0 |
 | switch_resistance | switch.ron_max_kohm, 0.1 to 1.0 V | 20 kOhm | 4.43 | 13.57 | 2.85 |
-| comparator_decision | comparator.t_decide_ns at 1 mV | 15 ns | 1.11 | 2.08 | 0.79 |
-| comparator_errors | comparator.wrong_decisions | 0 | 0 | 0 | 0 |
 
-Most whole-circuit conversions stop with "timestep too small" before READY. The tt conversion at
-0.1141724 V reached READY with CODE 3962 against 64 after its loop overloaded, and the ff_hot
-conversions at the range ends reached READY with the comparator output at mid-supply in some
-cycles, which the measurement refuses. The rows of the main function, the converting current
-and the wake-up therefore have no figure yet (Design notes, Whole-circuit runs). Every row not met or not built stands with its reason in
-`signoff/pending`, which CI prints. The OTA rows of the first integrator are held to the
-schematic until integrator 1 is drawn and extracted.
+The converting current is bound at tt alone, and the figures in parentheses are printed for
+reference. The codes were 65, 2047 and 4030 at tt, 65, 2048 and 4031 at ss_cold and 66, 2047
+and 4028 at ff_hot, and the first and second conversions of each mid_scale run returned the
+same code. The comparator's designed trip point, read at the latch input as the strobe starts,
+is 2.18 mV at tt, 1.57 mV at ss_cold and 3.81 mV at ff_hot (clock_comparator.trip_mv).
+
+The OTA rows of the first integrator are held to the schematic until integrator 1 is drawn and
+extracted. The model, the logic bench, the flow, the layout and the planted faults are not built
+yet, and each stands with its reason in `signoff/pending`, which CI prints.
 
 ## Blocks
 
 | cell | source | contents |
 |---|---|---|
 | bias | `xschem/bias.sch` | beta multiplier on rppd, start-up, power-down switch, clamps, OTA bias voltages |
-| clkgen | `xschem/clkgen.sch` | non-overlapping clock (NOR form of the two-NAND loop) with RC gap ramps, early phases, phi2d, the comparator strobe and enable |
+| clkgen | `xschem/clkgen.sch` | non-overlapping clock: each phase starts in one NAND3 of its clock request, clk_en and the other phase's RC ramp, with the complement and main phase one and two stages behind the early phase; the held decision, the self-timed comparator strobe and phi2d = phi2 AND held |
 | integrator1 | `xschem/integrator1.sch` | folded-cascode OTA, switched-capacitor CMFB, Cin, Cdac, Cint1, switches |
 | integrator2 | `xschem/integrator2.sch` | the same OTA and CMFB, Cs2, Cint2, switches |
-| comparator | `xschem/comparator.sch` | Cff1, Cff2, StrongARM latch, NAND SR latch cleared by pd |
+| comparator | `xschem/comparator.sch` | Cff1, Cff2, StrongARM latch with a designed offset, done signal, NAND SR latch cleared by pd |
 | adc_core | `spice/adc_core.spice` | the blocks joined, with the sequencer through d_cosim |
 | sequencer | `rtl/sequencer.sv` | synthesisable SystemVerilog |
 
-`monitor_adc/` holds the Python decimator, the ideal loop, the measurement that decodes a
-whole-circuit run and the mid_scale bench, which writes and runs its own deck around the
-netlist that signoff gives it. The testbenches are plain ngspice decks in `benches/`.
+The strobe rises as phi1e falls and ends three gates after the latch's done signal, and the SR
+latch holds d until the next decision. The held decision is cleared while phi1e is high, so
+phi2d, and with it the DAC charge, waits for the decision in every cycle.
+
+`monitor_adc/` holds the Python decimator, the ideal loop, the measurements of a whole-circuit
+run (codes against the decoded stream, every decision against the designed trip point, the
+levels of d and db, the converting current) and the mid_scale bench, which writes and runs its
+own deck around the netlist that signoff gives it. The testbenches are plain ngspice decks in
+`benches/`.
 
 ## Tools
 
@@ -83,12 +94,12 @@ newer, and the sign-off command `signoff`, which judges the design against the s
 limits. Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. `SIGNOFF OPEN`
 means that every failing item is on the list of open items in `signoff/pending`.
 `signoff/monitor_adc.limits.toml` is an exact copy of the locked limits and is never edited here
-(`make lock` refreshes it).
+(`make lock` refreshes it by hand when the lock changes).
 
 ## Commands
 
-Run one conversion at the typical corner, 0.55 V, and print its code (with the present step
-settings this run stops with "timestep too small" at 31.8 us, Design notes, Whole-circuit runs):
+Run one conversion at the typical corner, 0.55 V, and print its code. It takes about 25
+CPU-minutes and prints the simulated time every 20 us:
 
     make convert
 
@@ -98,33 +109,37 @@ Run the tests (Python and the Icarus testbench of the sequencer):
 
 `make signoff` runs the whole sign-off, and `.ci/run` does what CI does on every landing.
 
-## CI time
+## Simulation settings and CI time
 
-`.ci/run` bounds each step with a time-out and prints its time. The whole-circuit benches run
-with gear integration, reltol 1e-3, abstol 1e-10, vntol 1e-5, chgtol 1e-12, rshunt 1e12, trtol 7
-for the XSPICE devices (`set xtrtol=7`) and a 20 ns maximum step. On 12 us of the convert deck
-at tt these took 12.7 CPU seconds against 35 with ngspice's default charge tolerance, and trtol
-1 nearly doubled the time (Design notes, Whole-circuit runs).
+Every run that holds the comparator or the clock generator uses gear integration with reltol
+1e-3, abstol 1e-12, vntol 1e-6, chgtol 1e-16, rshunt 1e12, trtol 1 (no `set xtrtol`) and a 20 ns
+maximum step, and draws its 2 ns CLK edges as a PWL with a corner every 0.5 ns. Two cheaper
+settings were run against these at 0.1141724, 0.55 and 0.9858276 V, at tt and ss_cold, in
+scratch copies of the convert deck on 2026-12-24. chgtol 1e-14 repeated the double sum within 2
+steps at tt with no wrong decision, with 464 time points a cycle against 1,335, but stopped with
+"timestep too small" at ss_cold, and chgtol 1e-14 with xtrtol 7 stopped in five of six runs and
+gave 30 wrong decisions in the sixth. Neither is used (Design notes, Whole-circuit runs).
 
-The clean-clone CI run of commit c41bc64 on 2026-12-23 took 881 s of wall time and 5425 CPU
-seconds (90 CPU minutes, user and sys) on an 8-core machine, about 45 minutes on 2 cores. The
-table gives the wall seconds of each bench's runs in that pass, summed, with eight runs sharing
-eight cores. Most whole-circuit runs stopped early, so a pass in which they run through will
-cost more: a whole conversion took 474 to 549 s there, and a mid_scale run is twice as long,
-which puts such a pass near 180 CPU minutes, over the 150 that CI allows.
+The clean-clone CI run of commit 0de2713 on 2026-12-24 took 3,648 s of wall time and 21,185
+CPU seconds (353 CPU-minutes, user and sys) on an 8-core machine. The whole-circuit runs set the
+wall time: the mid_scale run at ss_cold took 60 minutes. The table gives each bench's minutes
+per run in that pass, eight runs sharing eight cores, its minutes setting, and the wrong
+decisions counted in each whole-circuit run.
 
-| bench | runs | seconds | note |
-|---|---|---|---|
-| convert | 9 | 2080 | three reached READY (tt at 0.1141724 V, ff_hot at 0.1141724 and 0.9858276 V), six stopped at 11.8 to 262 us |
-| mid_scale | 3 | 451 | all three stopped, ff_hot at 262 us |
-| powerdown | 3 | 133 | 45 us each |
-| offset | 30 | 2060 | one sample stopped |
-| ota_loop | 3 | 222 | |
-| ota2_loop | 3 | 80 | |
-| bias_start | 3 | 108 | |
-| clkgen | 3 | 265 | |
-| comparator | 3 | 415 | |
-| switch | 3 | 3 | |
+| bench | runs | minutes a run: tt, ss_cold, ff_hot | minutes setting | wrong decisions |
+|---|---|---|---|---|
+| mid_scale | 3 | 58.4, 60.4, 55.5 | 90 | 0, 0, 0 of 538 strobes each |
+| convert, 0.1141724 V | 3 | 26.3, 26.3, 25.3 | 45 | 0, 0, 0 of 270 strobes each |
+| convert, 0.9858276 V | 3 | 26.1, 26.8, 30.0 | 45 | 0, 0, 0 of 270 strobes each |
+| powerdown | 3 | 2.0, 2.0, 2.1 | 3 | |
+| offset | 30 | 0.2 to 0.3 each, tt | 1 | |
+| ota_loop | 3 | 0.7, 1.0, 0.7 | 2 | |
+| ota2_loop | 3 | 0.3 each | 1 | |
+| bias_start | 3 | 0.3 each | 1 | |
+| clock_comparator | 3 | 0.4, 0.5, 0.5 | 1 | |
+| switch | 3 | under 0.1 | 1 | |
 
-The first clean-clone CI run, of commit 7aec9ab without the powerdown, offset and mid_scale
-benches, took 570 s of wall time and 3140 CPU seconds.
+.ci/run bounds each of its steps (apt-get 10 and 15 minutes, build 20, tests 20, each sign-off
+configuration 110) and prints each step's time. A conversion costs 25 to 30 CPU-minutes under
+these settings, against the plan's target of 12, which stands open in `signoff/pending`
+(conversion_cost).

@@ -76,22 +76,24 @@ added a cluster of short steps to each cycle. The second form was a NOR loop wit
 cells of one rppd and one 216 fF cap_cmim each and about 52 MOS, but each phase still passed a
 chain of seven to eight gates (request NAND, NOR, three inverters to the early phase, two more to
 the main phase and its complement), and phi2d waited on a third ramp. Under the accurate
-settings of the whole-circuit runs, 20 cycles of a conversion at 0.55 V and tt took 7.35
-CPU-seconds a cycle with 1,202 accepted and 473 rejected time points a cycle. By time after the
-clock edge, the accepted points fell 268 in the first 5 ns after CLK rises, 174 in the gap end
-15 to 25 ns later, 221 after CLK falls, 202 at the next gap end and 141 at the phi2d ramp 30 to
-40 ns after it, with about 200 elsewhere (scratch copy of the convert deck, schematic,
-2026-12-24, one run on an idle machine).
+settings of the whole-circuit runs, 20 cycles of a conversion at 0.55 V and tt took 1,202
+accepted and 473 rejected time points a cycle. By time after the clock edge, the accepted points
+fell 268 in the first 5 ns after CLK rises, 174 at the gap end 15 to 25 ns later, 221 after CLK
+falls, 202 at the next gap end and 141 at the phi2d ramp 30 to 40 ns after it, with about 200
+elsewhere (scratch copy of the convert deck, schematic, 2026-12-24).
 
 The third form starts each phase in one NAND3 of its clock request, clk_en and the other
 phase's ramp, with the ramp on the input nearest the output. The early phase is the NAND3's
 inverter, its complement and the main phase hang one and two stages behind it, and phi2d is
 phi2 AND the held decision from one NAND2, so the third ramp and five gates in series are gone.
-The same 20 cycles took 5.5 CPU-seconds a cycle with 961 accepted and 374 rejected points: 199
-after CLK rises, 138 at the gap end, 296 after CLK falls (the phase chain together with the
-strobe, the latch, the SR latch and the held decision), 173 at the next gap end and about 150
-elsewhere. The points of each window are spread over 2 to 3 ns at 8 to 20 ps a step, one short
-burst for each gate that switches after the one before it.
+The same 20 cycles take 970 accepted and 371 rejected points a cycle: 200 after CLK rises, 131
+at the gap end, 304 after CLK falls (the phase chain together with the strobe, the latch, the
+SR latch and the held decision), 170 at the next gap end and about 165 elsewhere. The points of
+each window are spread over 2 to 3 ns at 8 to 20 ps a step, one short burst for each gate that
+switches after the one before it. Run side by side on the same machine, the two forms took 8.5
+and 7.2 CPU-seconds a cycle. The same decks run alone at other times took 7.35 and 5.5 to 7.2
+seconds, so this machine's CPU seconds vary by up to 30% from one hour to the next, and the point
+counts are the steadier measure.
 
 **Gap spread with the NAND3 threshold.** The NAND3's switching threshold is a larger share of
 the supply at ss_cold than at ff_hot, which widened the spread of the gap. With 150 um of rppd
@@ -151,108 +153,79 @@ against 0.6 um, so the latch settles at d = 0.
 
 ## Whole-circuit runs
 
-**Runs stopped with "timestep too small" once the comparator was in.** Whole-circuit runs
-stopped with "timestep too small" 7 to 45 ns after a CLK edge, ngspice naming vcm, vrefp, a
-clock-generator node or no node. These are the instants at which an RC delay of the clock
-generator fires and the early phase, the comparator strobe and the latch switch behind it.
-With the clock phases taken from ideal sources and the real comparator (a diagnostic deck, not a
-bench), runs at tt and ss_cold went through. With an ideal comparator and the real clock
-generator they still stopped. In the runs examined point by point, the step had grown to 2.5 to
-4.6 ns on the smooth RC ramp just before, and no shorter step converged after it.
-
-The default charge tolerance (chgtol 1e-14 C) is larger than the whole charge of a gate or latch
-node, a few fC, so the step control does not see those edges, and one step has to carry a chain
-of gates and a latch through their switching. When that Newton iteration fails, ngspice retries
-from the last iterate of the failed one (its transient loop and Newton iteration, read for
-this), and the kit's PSP models, loaded through OSDI, evaluate at that iterate rather than at a
-predicted point, so the retry fails again down to the minimum step. A step limit alone did not
-help: at 1e-14 C, with steps of at most 5 ns or with time points forced every 1 ns for 67 ns
-after each edge, runs still stopped. ngspice also cuts trtol from 7 to 1 in any deck with an A
-device, the sequencer's d_cosim here, unless the variable xtrtol is set. Before that was known,
-gmin, rshunt, cshunt, KLU, pivrel, itl4, abstol, trap, newtrunc, a 2 ns step limit and forced
-time points over the strobe window, all at trtol 1, moved the stop to another cycle or removed
-it in some runs, never in all.
-
-Settings tried on the convert deck, 2026-12-23 (reltol 1e-3 in every case):
-
-| trtol | chgtol (C) | other | runs | stopped |
-|---|---|---|---|---|
-| 1 | 1e-16 | | the 15 whole-circuit runs of the CI run of 2026-12-23 | none |
-| 7 | 1e-14 | | 30 us at tt and ss_cold | ss_cold |
-| 7 | 1e-14 | step at most 5 ns | 9 conversions and 3 wake-up runs | all 12 |
-| 7 | 1e-16 | | 30 us at ss_cold | yes |
-| 7 | 3e-17 | | 30 us at tt and ss_cold | ss_cold |
-| 7 | 1e-17 | | 30 and 40 us at tt and ss_cold, then the 9 conversions with supplies ramped | 3 ss_cold conversions and 1 ff_hot |
-| 7 | 1e-17 | method trap | 70 us, 8 runs over corners and inputs | 4 of 8 |
-| 15 | 5e-18 | | 40 us at ss_cold | yes |
-| 30 | 2e-18 | | 70 us, 8 runs over corners and inputs | 2 of 8 |
-| 2 | 1e-16 | | 30 us at tt and ss_cold | none |
-
-With trtol 7 and chgtol 1e-17 a 30 us run took 177 s at tt and 185 s at ss_cold, against 260 s
-with trtol 1 and chgtol 1e-16, eight runs sharing eight cores. In the second clean-clone CI run
-of 2026-12-23 with these settings, three ss_cold conversions and one ff_hot conversion stopped.
-The five conversions that ran through returned the codes of the runs with trtol 1 and chgtol
-1e-16 (tt 64, 2047 and 4030, ff_hot 2046 and 4030).
-
-**Cost per cycle with the new clock generator.** On 12 us of the convert deck at tt (gear,
-reltol 1e-3, abstol 1e-10, vntol 1e-5, trtol 7), a run took 35 s at the default chgtol of
-1e-14 C, 17 s at 1e-13 and 12.7 s at 1e-12, with 1981, 1193 and 1012 time points. Over 30 us,
-trtol 1 took 194 s against 108 s with trtol 7 at the default chgtol. At chgtol 1e-11 the run
-stopped at 11.8 us. A time point cluster follows each CLK edge, about 56 points a cycle each.
-
-**Operating point.** Gmin stepping and source stepping failed in every whole-circuit run, and
-ngspice fell back on its transient operating point, which failed at ss_cold with chgtol 1e-12.
-The capacitor nodes between open switches have no DC path in power-down. rshunt 1e12 (1 TOhm
-from every node to ground) gives them one, and the operating point then converged directly.
-
-**Stops that remain.** With the settings above, most runs of 30 to 272 us stopped with
-"timestep too small", ngspice naming no node or vrefp, vrefn or vcm (the runs were not counted
-one by one). Most stops fall 1.5 ns into the CLK falling edge (with 5 ns edges), where the clock
-generator's first gates switch and the strobe and latch follow, or 17.4 to 17.6 ns after it, at
-the phi2 request; a few fell elsewhere, such as 3.5 ns into a rising edge. Each stop repeated exactly on the same
-deck, and any small change moved it: 1 fF on every gate stack node, 20 fF on the latch nodes,
-KLU, pivrel 1e-2, gmin 1e-10, trap, maxord 1, trtol 50, a 1 kOhm CLK source, slower CLK edges,
-a 25 ns d_cosim delay or a separate node for the sequencer's CLK bridge each removed one stop
-and met another in other runs. itl4 3, 10 and 100 gave identical runs to the iteration, so
-the Newton limit does not decide them. At ff_hot three conversions ran to READY, and the record
-showed d and db at 0.57 and 0.60 V in the reset cycles: with both integrators reset the latch
-sees exactly equal inputs, and with steps of a nanosecond the gear integration holds the latch
-at its metastable point, which a real latch leaves through noise. That point drives the DAC
-select gates to mid-supply. The convert rows stay in the list of open items until the runs go
-through at every corner.
+**Runs stopped with "timestep too small".** Whole-circuit runs of the first circuit stopped 7
+to 45 ns after a CLK edge, ngspice naming vcm, vrefp, a clock-generator node or no node. ngspice
+45 restarts an OSDI device from the failed Newton iterate after a rejected step, and the kit's
+PSP103 has no voltage limiting, so one solve that diverges on a long step sends every retry to
+runaway values and then to the minimum step. The divergent solves fell on the first step of a
+CLK edge and on steps that carried a cascade of clock-generator gates or the latch. gmin,
+rshunt, cshunt, KLU, pivrel, itl4, trap, maxord, step limits of 2 to 5 ns, extra capacitance on
+the stack and latch nodes, slower CLK edges and a dozen pairs of trtol and chgtol each moved the
+stop to another cycle, never removed it in every run (2026-12-23). Three things remove it: the
+accurate settings (gear, reltol 1e-3, abstol 1e-12, vntol 1e-6, chgtol 1e-16, rshunt 1e12, trtol
+1, a 20 ns maximum step), CLK edges of 2 ns drawn as a PWL with a corner every 0.5 ns, so that no
+step inside an edge is longer than 0.5 ns, and a clock generator with fewer gates in series.
+With all three, the six conversions below ran to READY.
 
 **Wrong code at the range end.** In the clean-clone CI run of commit c41bc64 the tt conversion
-at 0.1141724 V reached READY with CODE 3962 against 64. Its decision stream was mixed for about
-55 cycles and then all ones to the end (density 0.92), the pattern of a loop that has lost its
-integrators to overload, and the ff_hot conversions at 0.1141724 and 0.9858276 V returned 218
-and 2915 with 108 and 43 decisions at mid-supply. In a diagnostic copy of the deck without the
-sequencer (pd, clk_en and int_reset from sources, no XSPICE device) and with ideal clock
-phases, the circuit gave 4 ones in the first 30 cycles at 0.1141724 V and 51 in 59 at 0.9858276
-V, so the first cycles follow the input there. The same copy with the real clock generator
-stopped at 4.8 us at 0.1141724 V, so it gave no comparison. The x1 record of an ff_hot run reached -0.71 V
-differential, beyond the 0.40 V that the loop equations keep. The cause is not found yet. The
-same deck without the sequencer also stopped with "timestep too small" (vrefp), so the stops
-are analog and not from d_cosim.
+at 0.1141724 V returned 3962 instead of 64, and the ff_hot range ends returned 218 and 2915 with
+decisions at mid-supply. Under chgtol 1e-12 and xtrtol 7 the latch decided correctly and then
+flipped within one long step, 15 to 22 ns later, while the strobe was still high and the gap
+ramp's inverter switched, so the loop overloaded. The accurate settings and the self-timed
+strobe (Comparator) remove the flips, and the designed offset removes the mid-supply decisions.
+
+**Operating point.** Gmin stepping and source stepping failed in every whole-circuit run, and
+ngspice fell back on its transient operating point. The capacitor nodes between open switches
+have no DC path in power-down. rshunt 1e12 (1 TOhm from every node to ground) gives them one.
+
+**Cheaper settings stop.** Each of the six accuracy runs (0.1141724, 0.55 and 0.9858276 V, tt
+and ss_cold, first conversion, 272 us) was repeated with chgtol 1e-14 and with chgtol 1e-14 and
+xtrtol 7, to see whether either meets the plan's accuracy rule (scratch copies of the convert
+deck with the third clock generator, seven runs sharing eight cores, 2026-12-24). The decisions
+were judged with the convert measurement against the trip points of the clock_comparator bench.
+
+| setting | tt, 20 cycles: points a cycle, CPU-s a cycle | 0.1141724 V | 0.55 V | 0.9858276 V |
+|---|---|---|---|---|
+| accurate, tt | 961 + 374, 5.5 | 65 (D 4469), 0 wrong | 2047 (D 16319), 0 wrong | 4030 (D 28170), 0 wrong |
+| accurate, ss_cold | | 65 (D 4471), 0 wrong | 2048 (D 16320), 0 wrong | 4031 (D 28175), 0 wrong |
+| chgtol 1e-14, tt | 348 + 116, 2.65 | 64 (D 4468), 0 wrong | 2047 (D 16318), 0 wrong | 4030 (D 28170), 0 wrong |
+| chgtol 1e-14, ss_cold | | stopped at 170.25 us | ended by hand before READY | stopped at 6.753 us |
+| chgtol 1e-14 and xtrtol 7, tt | 186 + 46, 1.76 | stopped at 247.768 us | stopped at 197.752 us | 4029 (D 28165), 30 wrong |
+| chgtol 1e-14 and xtrtol 7, ss_cold | | stopped at 37.753 us | stopped at 8.752 us | stopped at 32.777 us |
+
+Points are accepted + rejected time points. The 20-cycle runs of the three settings were made
+within one hour of each other, the latter two side by side.
+The accurate conversions took 1,479 to 1,607 CPU-seconds each, and the chgtol 1e-14 ones at tt
+640 to 657. The stops fell on a CLK edge (170.25 us is the start of a rising edge), 2 to 3 ns
+after a falling edge in the burst of the phase chain and the latch, or at the end of a gap (18
+and 27 ns after a falling edge). chgtol 1e-14 alone repeated D within 2 steps at tt with no
+wrong decision, but stopped at ss_cold, and adding xtrtol 7 gave 30 wrong decisions, so neither
+setting meets the rule, and every bench that holds the comparator or the clock generator runs
+under the accurate settings. The plan's target of 12 CPU-minutes a conversion is not met: the
+three attempts are the third clock generator (1,675 to 1,341 time points a cycle) and the two
+cheaper settings above.
+
+**Judging a decision.** The first count of wrong decisions read the latch input where the strobe
+crossed half the supply, and the accurate tt run at 0.9858276 V showed one wrong decision at
+166.75 us: 2.85 mV before the strobe, 1.9 mV at its half-way point and then 8 mV as the latch's
+kickback and the end of phi1 moved the Cff top plates, against a trip point of 3.1 mV read the
+same way in the bench. The input is now read where the strobe crosses 10% of the supply, before
+the kickback, in the bench and in the measurement alike. The trip points are then 2.18 mV at tt,
+1.57 at ss_cold and 3.81 at ff_hot, and the six accurate runs show no wrong decision.
+Starting the strobe on phi1 instead of phi1e was tried as well. With the bottom plates floating,
+the switches' charge injection at x1 = +/-150 mV moved the latch input by 2 mV and case 5 of the
+bench (x1 = +300 mV against x2 = -151.5 mV) decided 1 at tt and ss_cold, so the strobe stays on
+phi1e.
 
 **Offset bench cost.** The comparator's latch, as part of integrator 1's load, added run time
 and the same stops to each of the 30 samples without changing what x1 sees, so the bench loads
-x1 with integrator 2 and the comparator's Cff1 capacitors. At reltol 1e-4 and 10 ns steps, 42
-cycles (16 at VCM and 16 at VCM + 10 mV) took more than 3.4 CPU minutes a sample with the new
-clock generator. The bench now runs at reltol 1e-3 over 8 and 8 cycles, with the reset released
-at 6.26 us. With 20 ns steps one of 30 samples (sample 11) stopped with "timestep too small" at
-13.8 us, and the other 29 gave -4.28 to 4.29 mV, sigma 1.81 mV (`signoff sim
-signoff/monitor_adc.toml offset --corner tt --samples 30`, 2026-12-23). Sample 11 ran through
-with 10 ns steps (0.59 mV), but the same 30 samples with 10 ns steps stopped in samples 2, 5
-and 22, ngspice naming vcm, and the other 27 gave -4.28 to 4.29 mV, sigma 1.78 mV. The bench
-keeps 20 ns steps, which cost the same (31 CPU minutes for 30 samples), and the offset row stays
-open until every sample runs.
-
-**Offset samples with no operating point.** In the CI run of 2026-12-23, 9 of the 30 samples
-(2, 5, 11, 15, 19, 20, 21, 28 and 30) found no operating point at full supply: gmin stepping,
-source stepping and the transient operating point all failed. The bench now ramps VDDA from 0
-over 1 us, so the operating point is the trivial one at 0 V, and releases the reset 6 us later
-than before. All 30 samples then ran (`signoff sim ... offset --corner tt --samples 30`,
-2026-12-23): -2.32 to 2.28 mV, sigma 1.14 mV, against +/-8 mV.
+x1 with integrator 2 and the comparator's Cff1 capacitors. With the real clock generator one of
+30 samples stopped with "timestep too small" and 9 found no operating point at full supply
+(2026-12-23). The bench now ramps VDDA from 0 over 1 us and is clocked by bench phases with the
+clock generator's tt timing (1 ns edges, 15 ns gaps, phi2d 2 ns after phi2) through 100 Ohm, so
+no clock-generator burst falls in it. All 30 samples ran, -3.30 to 3.51 mV with a sigma of 1.79
+mV against +/-8 mV, in 6.8 CPU-minutes (`signoff sim signoff/monitor_adc.toml offset --corner
+tt`, schematic, 2026-12-24).
 
 ## Sequencer
 
