@@ -19,7 +19,7 @@ T {the clock generator raises the strobe as phi1e falls and drops it three gates
 T {so the latch is reset right after its decision and in power-down} 880 -520 0 0 0.2 0.2 {}
 T {4u/0.2u in two fingers; Minn 5% wider gives a designed offset of a few mV,} 1060 330 0 0 0.2 0.2 {}
 T {so an exactly balanced input still decides d = 0 within the strobe} 1060 350 0 0 0.2 0.2 {}
-T {2u tail, 3 ns decision at 1 mV and ss_cold} 1240 450 0 0 0.2 0.2 {}
+T {2u tail: decisions within 1.7 ns at ss_cold, a balanced input included} 1240 450 0 0 0.2 0.2 {}
 T {1u cross pair, 0.5u resets} 1340 100 0 0 0.2 0.2 {}
 T {buffers give both latch outputs the same load, which the sr latch alone would make state-dependent} 1660 -220 0 0 0.2 0.2 {}
 T {first stage 0.3u/0.6u to keep the latch nodes light, second 0.6u/1.2u} 1660 -200 0 0 0.2 0.2 {}
