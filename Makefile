@@ -4,7 +4,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 XSCHEM := xschem --rcfile xschemrc -n -s -q -x --tcl 'set undo_type memory'
 
-.PHONY: all netlists rtl venv test convert signoff lock clean
+.PHONY: all netlists rtl venv test convert crossings signoff lock clean
 
 all: netlists rtl venv
 
@@ -35,6 +35,12 @@ convert: all
 	$(PY) -m monitor_adc.follow 'build/convert/spec/convert/*/run.log' \
 		signoff sim signoff/monitor_adc.toml convert --corner tt --at vin=0.55 --out build/convert; \
 	status=$$?; grep -h '^code = ' build/convert/spec/convert/*/post.log 2>/dev/null; exit $$status
+
+CROSSINGS := ss_cold_high,ss_hot,ff_hot_low,ss_cold_fast_passives,ff_hot_slow_passives
+
+crossings: all
+	signoff sim sweeps/crossings.toml bias_start clock_comparator switch ota_loop ota2_loop \
+		--corner $(CROSSINGS) -j 2 --out build/crossings | tee build/crossings.log
 
 signoff: all
 	signoff run signoff/monitor_adc.toml

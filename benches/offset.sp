@@ -12,32 +12,33 @@ vrpsrc vrpx 0 1.0
 rrp vrpx vrefp 50
 vrnsrc vrnx 0 0.1
 rrn vrnx vrefn 50
-* vin at vcm for cycles 6 to 13, 10 mV above it for cycles 14 to 21
-vinsrc vinx 0 pwl(0 0.55 14.25u 0.55 14.252u 0.56)
+* vin at vcm for cycles 6 to 21, 10 mV above it for cycles 22 to 37
+vinsrc vinx 0 pwl(0 0.55 22.25u 0.55 22.252u 0.56)
 rin vinx vin 1k
 
-* bench phases as the clock generator makes them at tt: clk rises at 0.25 us + k us, 1 ns edges,
-* early phases one stage ahead, 15 ns gaps, phi2d rising 2 ns after phi2
-vphi2e phi2e_source 0 pwl(0u {vdd} 0.25u {vdd} 0.251u {vdd} 0.252u 0 0.769u 0 0.77u {vdd} 1.25u {vdd}) r=0.25u
+* bench phases with the clock generator's edges at tt (clock_comparator bench): clk rises at
+* 0.251 us + k us, 50% points and full-swing edge times as the generator drives its loads, gaps of
+* 15 to 16 ns, phi2d 2.4 ns behind phi2
+vphi2e phi2e_source 0 pwl(0u {vdd} 0.25u {vdd} 0.25149u {vdd} 0.25212u 0 0.7696u 0 0.7716u {vdd} 1.25u {vdd}) r=0.25u
 rphi2e phi2e_source phi2e 100
-vphi2b phi2b_source 0 pwl(0u 0 0.25u 0 0.252u 0 0.253u {vdd} 0.77u {vdd} 0.771u 0 1.25u 0) r=0.25u
+vphi2b phi2b_source 0 pwl(0u 0 0.25u 0 0.25185u 0 0.25355u {vdd} 0.77075u {vdd} 0.77205u 0 1.25u 0) r=0.25u
 rphi2b phi2b_source phi2b 100
-vphi2 phi2_source 0 pwl(0u {vdd} 0.25u {vdd} 0.253u {vdd} 0.254u 0 0.771u 0 0.772u {vdd} 1.25u {vdd}) r=0.25u
+vphi2 phi2_source 0 pwl(0u {vdd} 0.25u {vdd} 0.2532u {vdd} 0.2544u 0 0.77135u 0 0.77345u {vdd} 1.25u {vdd}) r=0.25u
 rphi2 phi2_source phi2 100
-vphi2d phi2d_source 0 pwl(0u {vdd} 0.25u {vdd} 0.253u {vdd} 0.254u 0 0.773u 0 0.774u {vdd} 1.25u {vdd}) r=0.25u
+vphi2d phi2d_source 0 pwl(0u {vdd} 0.25u {vdd} 0.25555u {vdd} 0.25685u 0 0.7734u 0 0.776u {vdd} 1.25u {vdd}) r=0.25u
 rphi2d phi2d_source phi2d 100
-vphi2db phi2db_source 0 pwl(0u 0 0.25u 0 0.253u 0 0.254u {vdd} 0.773u {vdd} 0.774u 0 1.25u 0) r=0.25u
+vphi2db phi2db_source 0 pwl(0u 0 0.25u 0 0.2539u 0 0.2561u {vdd} 0.77245u {vdd} 0.77435u 0 1.25u 0) r=0.25u
 rphi2db phi2db_source phi2db 100
-vphi1e phi1e_source 0 pwl(0u 0 0.25u 0 0.269u 0 0.27u {vdd} 0.751u {vdd} 0.752u 0 1.25u 0) r=0.25u
+vphi1e phi1e_source 0 pwl(0u 0 0.25u 0 0.2695u 0 0.2715u {vdd} 0.75155u {vdd} 0.75225u 0 1.25u 0) r=0.25u
 rphi1e phi1e_source phi1e 100
-vphi1b phi1b_source 0 pwl(0u {vdd} 0.25u {vdd} 0.27u {vdd} 0.271u 0 0.752u 0 0.753u {vdd} 1.25u {vdd}) r=0.25u
+vphi1b phi1b_source 0 pwl(0u {vdd} 0.25u {vdd} 0.27065u {vdd} 0.27195u 0 0.75195u 0 0.75365u {vdd} 1.25u {vdd}) r=0.25u
 rphi1b phi1b_source phi1b 100
-vphi1 phi1_source 0 pwl(0u 0 0.25u 0 0.271u 0 0.272u {vdd} 0.753u {vdd} 0.754u 0 1.25u 0) r=0.25u
+vphi1 phi1_source 0 pwl(0u 0 0.25u 0 0.27125u 0 0.27335u {vdd} 0.75333u {vdd} 0.75448u 0 1.25u 0) r=0.25u
 rphi1 phi1_source phi1 100
 
-* decisions alternate every cycle, changing after phi1 like the comparator latch
-vd d 0 pulse(0 {vdd} 0.77u 2n 2n 998n 2u)
-vdb db 0 pulse({vdd} 0 0.77u 2n 2n 998n 2u)
+* decisions alternate every cycle, changing as the latch decides at the end of phi1
+vd d 0 pulse(0 {vdd} 0.7535u 1n 1n 999n 2u)
+vdb db 0 pulse({vdd} 0 0.7535u 1n 1n 999n 2u)
 vreset reset 0 pwl(0 {vdd} 6.26u {vdd} 6.262u 0)
 
 xbias vdda 0 0 vbp vbpc vfold vbn bias
@@ -52,19 +53,19 @@ xcffp x1p 0 cap_cmim w=5.72u l=5.72u
 xcffn x1n 0 cap_cmim w=5.72u l=5.72u
 
 .control
-tran 1u 22.8u 0 20n
+tran 1u 38.8u 0 20n
 let x1 = v(x1p) - v(x1n)
 
 * x1 is read at the end of phi1, before Cs2 and the comparator let go of it
 meas tran x1start find x1 at=6.73u
-meas tran x1middle find x1 at=14.73u
-meas tran x1end find x1 at=22.73u
+meas tran x1middle find x1 at=22.73u
+meas tran x1end find x1 at=38.73u
 
-* 8 cycles each: drift at vcm is the offset, the extra drift at +10 mV is the gain
+* 16 cycles each: drift at vcm is the offset, the extra drift at +10 mV is the gain
 let driftzero = x1middle - x1start
 let driftstep = x1end - x1middle
-let gain = (driftstep - driftzero)/(8*10m)
-let offset_mv = 1000*driftzero/(8*gain)
+let gain = (driftstep - driftzero)/(16*10m)
+let offset_mv = 1000*driftzero/(16*gain)
 let gain_per_cycle = gain
 echo "gain_per_cycle = $&gain_per_cycle"
 echo "offset_mv = $&offset_mv"
