@@ -60,6 +60,40 @@ reads the flat part as the largest gain below 1 MHz.
 **Bias settling tripped by clock kicks.** The 1 percent band is checked only in the middle of
 each phase.
 
+**Each phase loaded alike.** The loop benches first loaded x1 and x2 with Cff1 and Cff2 to
+ground in both phases. The comparator cell is now placed in both benches with its latch held in
+reset, and each .ac state's phase levels set its switches, so Cff2 meets Cff1 and the latch gate
+on a floating plate in phi1 and is disconnected in phi2. The second integrator's worst margins at
+tt went from 71.37 to 70.35 deg (differential, phi1) and from 69.17 to 65.70 deg (common mode,
+phi2), and the first integrator's moved by under 1 deg at every corner (ota_loop and ota2_loop at
+tt, ss_cold and ff_hot, schematic, 2026-12-24).
+
+**Common mode that could not fail.** In .ac the bench inductors tie the summing nodes to VSSA,
+so the input common mode printed there was zero by construction, and a common-mode error stopped
+the bench instead of failing a row. The common modes are now read from the clocked transient at
+the end of phi1 and phi2 and judged by rows (out_cm_error_mv against 0.55 V, in_cm_mv against
+VSSA). After two reset cycles the CMFB was still settling from the rail and integrator 2's
+summing nodes read 14 to 19 mV off at ss_cold, so the transient holds reset for ten cycles and
+reads after ten integrating cycles, within 0.2 mV of the value after 40.
+
+**Floating plates at the .ac operating point.** With the comparator in place the operating point
+of a state fell back to ngspice's transient method and stopped with "timestep too small"
+(ota_loop, ss_cold) or missed the held common mode by 60 mV (ota2_loop, ss_cold). The benches set
+rshunt 1e12 like every whole-circuit run, and every state now converges. The margins moved by
+under 0.001 deg at tt.
+
+**Measurement guard that checked one flag.** The flags that withhold the loop figures when a
+measurement fails were made with vector(n), which holds 0 to n-1 rather than zeros, so only the
+first was ever checked. They are now cleared one by one.
+
+**CMFB slips on integrator 2.** Two wiring slips were run once in a scratch copy of
+integrator2.sch (ota2_loop, tt, schematic, 2026-12-24). With the refresh switches driven by phi2
+both loops stay below 0 dB in phi2 (-15.3 dB differential, -30.5 dB common mode), so no margin is
+printed and ota2_dm_phase and ota2_cm_phase fail, while the common modes stay within their rows
+(20.7 and 10.9 mV) because phi2 ties the outputs to VCM. With the CMFB's vcm and reference inputs
+swapped the output common mode sits at 0.050 V (out_cm_error_mv 499.9), which fails ota2_out_cm
+and both margin rows. Both runs reached their end with no simulator error.
+
 ## Clock generator
 
 **Leakage in power-down.** With minimum-length PMOS in the drivers the disabled clock generator
