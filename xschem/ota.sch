@@ -111,65 +111,66 @@ C {lab_pin.sym} 120 -610 0 1 {name=p62 sig_type=std_logic lab=op}
 C {lab_pin.sym} 120 -640 0 1 {name=p63 sig_type=std_logic lab=VDDA}
 T {matches M12} 140 -650 0 0 0.2 0.2 {}
 
-T {booster for M8: holds fp at vfold} 500 -820 0 0 0.3 0.3 {}
+T {booster for M8: holds fp just above vfold} 500 -820 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -760 0 0 {name=M14 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -790 0 1 {name=p64 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 580 -760 0 0 {name=p65 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 620 -730 0 1 {name=p66 sig_type=std_logic lab=bsp}
 C {lab_pin.sym} 620 -760 0 1 {name=p67 sig_type=std_logic lab=VDDA}
 T {1 unit} 660 -770 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -640 0 0 {name=M15 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -640 0 0 {name=M15 l=1u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -670 0 1 {name=p68 sig_type=std_logic lab=bsp}
 C {lab_pin.sym} 480 -640 0 0 {name=p69 sig_type=std_logic lab=fp}
 C {lab_pin.sym} 520 -610 0 1 {name=p70 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 520 -640 0 1 {name=p71 sig_type=std_logic lab=VDDA}
-T {small pair, bulk at VDDA} 440 -590 0 0 0.2 0.2 {}
-T {for drain headroom} 440 -575 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -640 0 0 {name=M16 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {wide for gm, bulk at VDDA} 440 -590 0 0 0.2 0.2 {}
+T {for drain headroom, 1.5 times M16} 440 -575 0 0 0.2 0.2 {}
+T {so fp rests above vfold for the sinks} 440 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -640 0 0 {name=M16 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -670 0 1 {name=p72 sig_type=std_logic lab=bsp}
 C {lab_pin.sym} 680 -640 0 0 {name=p73 sig_type=std_logic lab=vfold}
 C {lab_pin.sym} 720 -610 0 1 {name=p74 sig_type=std_logic lab=bdp}
 C {lab_pin.sym} 720 -640 0 1 {name=p75 sig_type=std_logic lab=VDDA}
-T {matches M15} 740 -650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -520 0 0 {name=M17 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {two thirds of M15} 740 -650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -520 0 0 {name=M17 l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -550 0 1 {name=p76 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 480 -520 0 0 {name=p77 sig_type=std_logic lab=bdp}
 C {lab_pin.sym} 520 -490 0 1 {name=p78 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 520 -520 0 1 {name=p79 sig_type=std_logic lab=VSSA}
-T {L=4u for booster gain} 540 -530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -520 0 0 {name=M18 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {L=8u for booster gain at ff_hot} 540 -530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -520 0 0 {name=M18 l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 -550 0 1 {name=p80 sig_type=std_logic lab=bdp}
 C {lab_pin.sym} 680 -520 0 0 {name=p81 sig_type=std_logic lab=bdp}
 C {lab_pin.sym} 720 -490 0 1 {name=p82 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 720 -520 0 1 {name=p83 sig_type=std_logic lab=VSSA}
 T {matches M17} 740 -530 0 0 0.2 0.2 {}
 
-T {booster for M9: holds fn at vfold} 500 -400 0 0 0.3 0.3 {}
+T {booster for M9: holds fn just above vfold} 500 -400 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -340 0 0 {name=M19 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -370 0 1 {name=p84 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 580 -340 0 0 {name=p85 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 620 -310 0 1 {name=p86 sig_type=std_logic lab=bsn}
 C {lab_pin.sym} 620 -340 0 1 {name=p87 sig_type=std_logic lab=VDDA}
 T {matches M14} 660 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -220 0 0 {name=M20 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -220 0 0 {name=M20 l=1u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -250 0 1 {name=p88 sig_type=std_logic lab=bsn}
 C {lab_pin.sym} 480 -220 0 0 {name=p89 sig_type=std_logic lab=fn}
 C {lab_pin.sym} 520 -190 0 1 {name=p90 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 520 -220 0 1 {name=p91 sig_type=std_logic lab=VDDA}
-T {matches M15} 440 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -220 0 0 {name=M21 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {as M15: fn rests above vfold} 440 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -220 0 0 {name=M21 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -250 0 1 {name=p92 sig_type=std_logic lab=bsn}
 C {lab_pin.sym} 680 -220 0 0 {name=p93 sig_type=std_logic lab=vfold}
 C {lab_pin.sym} 720 -190 0 1 {name=p94 sig_type=std_logic lab=bdn}
 C {lab_pin.sym} 720 -220 0 1 {name=p95 sig_type=std_logic lab=VDDA}
-T {matches M15} 740 -230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -100 0 0 {name=M22 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {as M16} 740 -230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -100 0 0 {name=M22 l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -130 0 1 {name=p96 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 480 -100 0 0 {name=p97 sig_type=std_logic lab=bdn}
 C {lab_pin.sym} 520 -70 0 1 {name=p98 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 520 -100 0 1 {name=p99 sig_type=std_logic lab=VSSA}
 T {matches M17} 540 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -100 0 0 {name=M23 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -100 0 0 {name=M23 l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 -130 0 1 {name=p100 sig_type=std_logic lab=bdn}
 C {lab_pin.sym} 680 -100 0 0 {name=p101 sig_type=std_logic lab=bdn}
 C {lab_pin.sym} 720 -70 0 1 {name=p102 sig_type=std_logic lab=VSSA}
