@@ -23,9 +23,43 @@ The tail is cascoded on vbpc, which gives about 65 dB.
 
 **Switch leakage at ff_hot.** Long-channel NMOS switches have a lower threshold at 85 C and
 leak enough to take the common-mode loop to 59.1 dB. The switches on the CMFB output side are
-minimum length and the summing-node switches are narrower, which gives 63.6 dB. The remaining
-leakage of the output-side tg_mid gates holds the differential loop gain of integrator 1 at
-62.3 dB at ff_hot, short of the 72 dB budget but above the specification's 60 dB.
+minimum length and the summing-node switches are narrower, which gave 63.6 dB.
+
+**Summing-node leakage at ff_hot.** The differential loop gain of integrator 1 was 62.3 dB at
+ff_hot, and its curve had no flat part. The off top-plate and reset switches loaded each summing
+node with about 34 nS, which set a corner near 3 kHz on top of the OTA's own pole. Removing the
+reset short or integrator 2's sampling gates moved the figure by under 0.02 dB, while removing
+the summing-node switches alone gave 69.2 dB (scratch copies of the ota_loop bench, ff_hot,
+schematic, 2026-12-24). In this kit a longer NMOS channel leaks more at 85 C (4.7 nS at
+0.3/0.13 um, 45 nS at 0.3/0.3 um, 92 nS at 0.3/1 um), and widths under 0.3 um leak more again,
+so the switches are 0.3/0.13 um devices in series. The top-plate switches to VSSA and the reset
+pull-downs have six each, and the transfer switches two, because their resistance is inside the
+loop in phi2. The six-device switch settles a 0.3 V step on 0.35 pF to 0.01% in 105 ns at
+ss_cold, against 400 ns. The input pair's gate current (0.11 nA at ff_hot) sets a floor near
+200 Hz that no switch change removes. Integrator 2 keeps its single switches (61.3 dB at ff_hot
+in ota2_loop, which has no gain row).
+
+**OTA gain at ff_hot.** With the switch leakage removed the OTA still gave only about 69.5 dB of
+loop gain at ff_hot. The fold sinks sit at the edge of saturation at every corner, and the
+booster gain was 27 to 31. Booster loads of L = 8 um and a booster pair 6 um wide on the fold
+side against 4 um on the vfold side raise it to 45 to 53 and hold the fold nodes 10 to 16 mV
+above vfold, which costs as much low-side output swing. NMOS cascodes of 2 or 3 um added about
+1 dB but cost 6 to 11 deg of differential margin (55.9 deg at ff_hot with 3 um), and a 2 um
+booster pair lowered the gain, so neither was kept. The OTA is shared, so integrator 2 has the
+same booster, and neither the current nor the ota2 margins moved by more than 1 deg.
+
+| ota_loop figure, schematic, 2026-12-24 | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| dm_gain_db, before | 71.2 | 72.8 | 62.3 |
+| top-plate and transfer switches at 0.3 um wide | 71.5 | 72.9 | 66.9 |
+| booster loads 8 um long | 73.2 | 74.1 | 69.5 |
+| booster pair 6 and 4 um, six switches in series | 75.1 | 76.1 | 72.0 |
+| dm_pm_deg, before and after | 69.0, 68.4 | 71.1, 70.4 | 66.9, 66.5 |
+| cm_gain_db, before and after | 64.9, 68.0 | 66.6, 70.7 | 63.6, 66.1 |
+| cm_pm_deg, before and after | 78.5, 76.7 | 78.5, 77.2 | 78.9, 76.9 |
+
+The ff_hot gain meets the plan's 72 dB budget with no margin, so extraction is expected to take
+it under 72 dB while it stays well above 66.
 
 **Slow CMFB convergence.** With 1 Cu refresh capacitors the common-mode error fell by a third
 per cycle. Refresh capacitors equal to the 2 Cu sense capacitors halve it each cycle, so the
