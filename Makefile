@@ -4,7 +4,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 XSCHEM := xschem --rcfile xschemrc -n -s -q -x --tcl 'set undo_type memory'
 
-.PHONY: all netlists rtl venv test convert signoff lock clean
+.PHONY: all netlists rtl venv test convert comparator-mismatch signoff lock clean
 
 all: netlists rtl venv
 
@@ -35,6 +35,9 @@ convert: all
 	$(PY) -m monitor_adc.follow 'build/convert/spec/convert/*/run.log' \
 		signoff sim signoff/monitor_adc.toml convert --corner tt --at vin=0.55 --out build/convert; \
 	status=$$?; grep -h '^code = ' build/convert/spec/convert/*/post.log 2>/dev/null; exit $$status
+
+comparator-mismatch: all
+	signoff sim sweeps/comparator_mismatch.toml clock_comparator -j 2 --out build/comparator_mismatch
 
 signoff: all
 	signoff run signoff/monitor_adc.toml

@@ -44,7 +44,8 @@ xload2db phi2db vcm vdda gates_pmos
 * 7 (10, 10) expect 1                8 (0, 0) balanced after a one, expect 0
 * 9 to 18: x1 from 0 to 18 mV in 2 mV steps with x2 at 0, for the trip point
 * cases 4 and 5 sit 6.7 and 1 mV either side of the 1 : 2 balance, which a wrong Cff2 moves
-vx1p x1p_source 0 pwl(0 0.55 2u 0.55 2.01u 0.555 3u 0.555
+* the shift sources stay at 0 except in the trip search at the end
+vx1p x1p_source shift_p pwl(0 0.55 2u 0.55 2.01u 0.555 3u 0.555
 + 3.01u 0.545 4u 0.545 4.01u 0.7 6u 0.7
 + 6.01u 0.4 7u 0.4 7.01u 0.555 8u 0.555
 + 8.01u 0.55 10u 0.55 10.01u 0.551 11u 0.551
@@ -52,7 +53,7 @@ vx1p x1p_source 0 pwl(0 0.55 2u 0.55 2.01u 0.555 3u 0.555
 + 13.01u 0.554 14u 0.554 14.01u 0.555 15u 0.555
 + 15.01u 0.556 16u 0.556 16.01u 0.557 17u 0.557
 + 17.01u 0.558 18u 0.558 18.01u 0.559)
-vx1n x1n_source 0 pwl(0 0.55 2u 0.55 2.01u 0.545 3u 0.545
+vx1n x1n_source shift_n pwl(0 0.55 2u 0.55 2.01u 0.545 3u 0.545
 + 3.01u 0.555 4u 0.555 4.01u 0.4 6u 0.4
 + 6.01u 0.7 7u 0.7 7.01u 0.545 8u 0.545
 + 8.01u 0.55 10u 0.55 10.01u 0.549 11u 0.549
@@ -60,14 +61,16 @@ vx1n x1n_source 0 pwl(0 0.55 2u 0.55 2.01u 0.545 3u 0.545
 + 13.01u 0.546 14u 0.546 14.01u 0.545 15u 0.545
 + 15.01u 0.544 16u 0.544 16.01u 0.543 17u 0.543
 + 17.01u 0.542 18u 0.542 18.01u 0.541)
-vx2p x2p_source 0 pwl(0 0.55 2u 0.55 2.01u 0.555 3u 0.555
+vx2p x2p_source shift_p pwl(0 0.55 2u 0.55 2.01u 0.555 3u 0.555
 + 3.01u 0.545 4u 0.545 4.01u 0.48 5u 0.48
 + 5.01u 0.47425 6u 0.47425 6.01u 0.62 7u 0.62
 + 7.01u 0.555 8u 0.555 8.01u 0.55)
-vx2n x2n_source 0 pwl(0 0.55 2u 0.55 2.01u 0.545 3u 0.545
+vx2n x2n_source shift_n pwl(0 0.55 2u 0.55 2.01u 0.545 3u 0.545
 + 3.01u 0.555 4u 0.555 4.01u 0.62 5u 0.62
 + 5.01u 0.62575 6u 0.62575 6.01u 0.48 7u 0.48
 + 7.01u 0.545 8u 0.545 8.01u 0.55)
+vshift_p shift_p 0 dc 0
+vshift_n shift_n 0 dc 0
 rx1p x1p_source x1p 3k
 rx1n x1n_source x1n 3k
 rx2p x2p_source x2p 3k
@@ -105,6 +108,7 @@ let top_difference = v(xdut.top_p) - v(xdut.top_n)
 let st_rise = vector(strobes)*0 - 1
 let st_fall = vector(strobes)*0 - 1
 let done_at = vector(strobes)*0 - 1
+let output_at = vector(strobes)*0 - 1
 let d_after = vector(strobes)*0 - 1
 let db_after = vector(strobes)*0 - 1
 let input_mv = vector(strobes)*0
@@ -126,16 +130,32 @@ repeat $&strobes
   if fall_at > 0
     meas tran d_level find v(d) at=$&settle
     meas tran db_level find v(db) at=$&settle
+    meas tran d_level_before find v(d) at=$&start_at
+    meas tran db_level_before find v(db) at=$&start_at
     meas tran top_diff find top_difference at=$&start_at
     let d_after[k] = d_level
     let db_after[k] = db_level
     let input_mv[k] = 1e3*top_diff
+
+    * outputs are timed only when they change, as the SR latch holds a repeated decision
+    let output_at[k] = done_rise
+    if (d_level gt half) ne (d_level_before gt half)
+      let d_edge = -1
+      meas tran d_edge when v(d)=half cross=1 td=$&start_at
+      let output_at[k] = output_at[k] + (d_edge - output_at[k])*(d_edge gt output_at[k])
+    end
+    if (db_level gt half) ne (db_level_before gt half)
+      let db_edge = -1
+      meas tran db_edge when v(db)=half cross=1 td=$&start_at
+      let output_at[k] = output_at[k] + (db_edge - output_at[k])*(db_edge gt output_at[k])
+    end
   end
   let k = k + 1
 end
 let missing = mean((st_rise lt 0) | (st_fall lt 0) | (done_at lt 0))*strobes
 
-* decisions, with d and db at valid, complementary levels after every strobe
+* decisions, with d and db at valid, complementary levels after every strobe; a case left at a
+* mid level counts as wrong as well
 let decided = d_after gt half
 let valid = ((d_after lt low) & (db_after gt high)) | ((d_after gt high) & (db_after lt low))
 let mid_level_decisions = strobes - mean(valid)*strobes
@@ -148,10 +168,18 @@ let expected[4] = 0
 let expected[5] = 0
 let expected[6] = 1
 let expected[7] = 0
-let wrong_decisions = mean(decided[0,7] ne expected)*8
+let wrong_decisions = mean((decided[0,7] ne expected) | (valid[0,7] eq 0))*8
 let balanced_decision = decided[7]
-let t_decide_ns = 1e9*maximum(done_at - st_rise)
 let strobe_width_ns = 1e9*maximum(st_fall - st_rise)
+
+* decision time to done, or to the later of the d and db edges, for decisions either way
+let t_decide_ns = 1e9*maximum(output_at - st_rise)
+let ones_timed = decided*(output_at gt done_at)
+let zeros_timed = (decided eq 0)*(output_at gt done_at)
+let t_one_ns = 1e9*maximum(ones_timed*(output_at - st_rise))
+let t_zero_ns = 1e9*maximum(zeros_timed*(output_at - st_rise))
+let one_edges = mean(ones_timed)*strobes
+let zero_edges = mean(zeros_timed)*strobes
 
 * trip point at the latch input: midway between the last 0 and the first 1 of the sweep
 let sweep_input = input_mv[8,17]
@@ -159,10 +187,11 @@ let sweep_decided = decided[8,17]
 let ones = mean(sweep_decided)*10
 let first_one = 10 - ones
 let trip_mv = -1000
+let monotonic = 1
 if (ones > 0) & (ones < 10)
   let trip_mv = (sweep_input[first_one] + sweep_input[first_one - 1])/2
+  let monotonic = mean(sweep_decided[first_one,9])
 end
-let monotonic = mean(sweep_decided[first_one,9])
 
 * phi2d once per strobe, after it
 let phi2d_rises = 0
@@ -277,11 +306,85 @@ let idd_enabled_ua = -1e6*current_enabled
 let idd_disabled_na = -1e9*current_disabled
 let comparator_ua = 1e6*comparator_enabled
 
+* trip search where the sweep holds no trip point, as under mismatch: the shift sources move x1 and
+* x2 by the same amount, and the first strobe of a short run is read at each step, halving a span
+* of +/-200 mV
+let trip_searched = 0
+if (ones eq 0) | (ones eq 10)
+  let trip_searched = 1
+  set main_plot = "$curplot"
+  set half_level = "$&half"
+  set low_level = "$&low"
+  let shift_low = -0.2
+  let shift_high = 0.2
+  let input_low = 0
+  let input_high = 0
+  let bound_errors = 0
+  let step = 0
+  repeat 11
+    let shift = (shift_low + shift_high)/2
+    if step eq 0
+      let shift = shift_low
+    end
+    if step eq 1
+      let shift = shift_high
+    end
+    let shift_side = shift/2
+    alter vshift_p dc = $&shift_side
+    let shift_side = -shift/2
+    alter vshift_n dc = $&shift_side
+    tran 1n 2u 0 20n
+    set search_plot = "$curplot"
+    let probe_start = -1
+    let probe_fall = -1
+    let probe_d = 0
+    let probe_diff = 0
+    meas tran probe_start when v(strobe)=$low_level rise=1 td=1.6u
+    meas tran probe_fall when v(strobe)=$half_level fall=1 td=1.6u
+    if (probe_start gt 0) & (probe_fall gt 0)
+      let probe_settle = probe_fall + 5n
+      let probe_top = v(xdut.top_p) - v(xdut.top_n)
+      meas tran probe_d find v(d) at=$&probe_settle
+      meas tran probe_diff find probe_top at=$&probe_start
+    end
+    set probe_level = "$&probe_d"
+    set probe_input = "$&probe_diff"
+    set probe_found = "$&probe_fall"
+    setplot $main_plot
+    destroy $search_plot
+
+    let probe_one = $probe_level gt half
+    let probe_mv = 1e3*$probe_input
+    let missing = missing + ($probe_found lt 0)
+    if step eq 0
+      let bound_errors = bound_errors + probe_one
+      let input_low = probe_mv
+    end
+    if step eq 1
+      let bound_errors = bound_errors + (probe_one eq 0)
+      let input_high = probe_mv
+    end
+    if step gt 1
+      if probe_one
+        let shift_high = shift
+        let input_high = probe_mv
+      else
+        let shift_low = shift
+        let input_low = probe_mv
+      end
+    end
+    let step = step + 1
+  end
+  if bound_errors eq 0
+    let trip_mv = (input_low + input_high)/2
+  end
+end
+
 if missing > 0
   echo "error: $&missing strobe, done or phase edges not found"
 else
   if (trip_mv < -100) | (monotonic < 1)
-    echo "error: the sweep found no single trip point"
+    echo "error: neither the sweep nor the search found a single trip point"
   else
     echo "gap_min_ns = $&gap_min_ns"
     echo "gap_max_ns = $&gap_max_ns"
@@ -293,10 +396,18 @@ else
     echo "overlap_count = $&overlap_count"
     echo "disabled_errors = $&disabled_errors"
     echo "t_decide_ns = $&t_decide_ns"
+    if one_edges gt 0
+      echo "t_one_ns = $&t_one_ns"
+    end
+    if zero_edges gt 0
+      echo "t_zero_ns = $&t_zero_ns"
+    end
     echo "wrong_decisions = $&wrong_decisions"
     echo "mid_level_decisions = $&mid_level_decisions"
     echo "balanced_decision = $&balanced_decision"
     echo "trip_mv = $&trip_mv"
+    echo "trip_searched = $&trip_searched"
+    echo decisions of the 18 strobes: $&decided
     echo "idd_enabled_ua = $&idd_enabled_ua"
     echo "idd_disabled_na = $&idd_disabled_na"
     echo "comparator_ua = $&comparator_ua"

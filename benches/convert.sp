@@ -5,6 +5,8 @@ convert: first conversion after EN at {vin}
 .include clock.inc
 .tran 1u 272u 0 20n
 .save v(xadc.strobe) v(xadc.xcmp.top_p) v(xadc.xcmp.top_n) v(xadc.xcmp.latch_p) v(xadc.xcmp.latch_n) v(xadc.db)
+.save v(xadc.d) v(xadc.int_reset) v(ready) i(vdda)
+.save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11)
 
 .control
 * a progress line every 20 us, which make convert prints from the log

@@ -49,15 +49,44 @@ vclk clk_source 0 pwl(0 0
 rclk clk_source clk 100
 
 .tran 1u 45u 0 20n
-.save v(xadc.pd)
+.save i(vdda) v(vdda) v(xadc.vbp) v(xadc.vbpc) v(xadc.vfold) v(xadc.vbn)
+.save @n.xadc.xint1.x1.xm1.nsg13_lv_pmos[ids] @n.xadc.xint2.x1.xm1.nsg13_lv_pmos[ids]
 
 .control
 run
 meas tran idd_mean avg i(vdda) from=25u to=45u
-meas tran pd_level find v(xadc.pd) at=44u
 let idd_na = -idd_mean * 1e9
-print idd_na
-print pd_level
+
+* bias outputs: distance from the rail each is parked at, worst over the last 20 us
+let vbp_distance = abs(v(vdda) - v(xadc.vbp))
+let vbpc_distance = abs(v(vdda) - v(xadc.vbpc))
+let vfold_distance = abs(v(xadc.vfold))
+let vbn_distance = abs(v(xadc.vbn))
+meas tran vbp_park max vbp_distance from=25u to=45u
+meas tran vbpc_park max vbpc_distance from=25u to=45u
+meas tran vfold_park max vfold_distance from=25u to=45u
+meas tran vbn_park max vbn_distance from=25u to=45u
+let parks = vector(4)
+let parks[0] = vbp_park
+let parks[1] = vbpc_park
+let parks[2] = vfold_park
+let parks[3] = vbn_park
+let bias_park_mv = 1e3 * maximum(parks)
+
+* OTA tails: channel current of each tail device, larger of the two OTAs. The probes name the
+* schematic devices, so they must follow the device names once integrator 1 is extracted.
+let tail1 = abs(@n.xadc.xint1.x1.xm1.nsg13_lv_pmos[ids])
+let tail2 = abs(@n.xadc.xint2.x1.xm1.nsg13_lv_pmos[ids])
+meas tran tail1_max max tail1 from=25u to=45u
+meas tran tail2_max max tail2 from=25u to=45u
+let tails = vector(2)
+let tails[0] = tail1_max
+let tails[1] = tail2_max
+let tail_off_na = 1e9 * maximum(tails)
+
+echo "idd_na = $&idd_na"
+echo "bias_park_mv = $&bias_park_mv"
+echo "tail_off_na = $&tail_off_na"
 .endc
 
 .end

@@ -25,6 +25,3 @@ rrst rst_source rst_n 100
 
 xadc vdda 0 vddd 0 vin vrefp vrefn vcm clk en rst_n
 + code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 ready adc_core
-
-.save v(xadc.d) v(xadc.int_reset) v(ready) i(vdda)
-.save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11)

@@ -37,6 +37,7 @@ def deck_text(header, netlist):
 {clock}
 .tran 1u {RUN_US}u 0 20n
 .save {vectors}
+.save {signals}
 
 .control
 run
