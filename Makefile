@@ -4,7 +4,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 XSCHEM := xschem --rcfile xschemrc -n -s -q -x --tcl 'set undo_type memory'
 
-.PHONY: all netlists rtl venv test convert crossings signoff lock clean
+.PHONY: all netlists rtl venv test convert crossings comparator-mismatch signoff lock clean
 
 all: netlists rtl venv
 
@@ -41,6 +41,9 @@ CROSSINGS := ss_cold_high,ss_hot,ff_hot_low,ss_cold_fast_passives,ff_hot_slow_pa
 crossings: all
 	signoff sim sweeps/crossings.toml bias_start clock_comparator switch ota_loop ota2_loop \
 		--corner $(CROSSINGS) -j 2 --out build/crossings | tee build/crossings.log
+
+comparator-mismatch: all
+	signoff sim sweeps/comparator_mismatch.toml clock_comparator -j 2 --out build/comparator_mismatch
 
 signoff: all
 	signoff run signoff/monitor_adc.toml
