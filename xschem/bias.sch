@@ -93,6 +93,11 @@ C {lab_pin.sym} 720 -430 0 1 {name=p52 sig_type=std_logic lab=vfold}
 C {lab_pin.sym} 720 -370 0 1 {name=p53 sig_type=std_logic lab=VSSA}
 T {8 segments: fold level of 0.14 V} 740 -420 0 0 0.2 0.2 {}
 T {at tt, ptat like the sink vdsat} 740 -405 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 -400 0 0 {name=C1 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 900 -430 0 1 {name=p86 sig_type=std_logic lab=vfold}
+C {lab_pin.sym} 900 -370 0 1 {name=p87 sig_type=std_logic lab=VSSA}
+T {0.6 pF: the booster gates kick vfold} 920 -420 0 0 0.2 0.2 {}
+T {every clock edge} 920 -405 0 0 0.2 0.2 {}
 
 T {power-down} 400 -260 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -200 0 0 {name=M11 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
