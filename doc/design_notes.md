@@ -75,6 +75,12 @@ NMOS, 4 um PMOS).
 multiplier ran at 2.5 times its current. A 0.15/20 um pull-up and a two-unit sensing mirror
 release it once the core runs.
 
+**vfold kicked by the boosters.** With the wider booster pair of the OTA (OTA and integrators)
+each clock edge kicked vfold by 2.5% at ss_cold, and it had not recovered within 1% by the
+middle of the next phase, so bias_start read 11.65 us against 10 us (bias_start, ss_cold,
+schematic, 2026-12-24). A 0.6 pF cap_cmim on vfold holds it, and bias_start reads 4.12, 4.40
+and 3.24 us at tt, ss_cold and ff_hot.
+
 ## Loop testbenches
 
 **Transient stalled by the bench inductors.** A 1 TH inductor stops the transient's time step.
