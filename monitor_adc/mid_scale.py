@@ -10,7 +10,8 @@ from .conversion import RecordError, checked_codes, ideal_code, print_figures, r
 from .decisions import RAW, RAW_VECTORS, converting_current, decision_figures, read_raw
 
 ROOT = Path(__file__).resolve().parent.parent
-RUN_US = 540
+# the second READY is sampled at 525 us, and every microsecond past it costs about 7 CPU-seconds
+RUN_US = 528
 MID_CODE = ideal_code("0.55")
 RECORDED = ["v(xadc.d)", "v(xadc.int_reset)", "v(ready)"] + [f"v(code{bit})" for bit in range(12)]
 

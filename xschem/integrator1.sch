@@ -288,38 +288,14 @@ C {lab_pin.sym} -980 270 0 1 {name=l285 sig_type=std_logic lab=tp}
 C {lab_pin.sym} -1020 300 0 0 {name=l286 sig_type=std_logic lab=phi1e}
 C {lab_pin.sym} -980 330 0 1 {name=l287 sig_type=std_logic lab=tp_1}
 C {lab_pin.sym} -980 300 0 1 {name=l288 sig_type=std_logic lab=VSSA}
-T {six in series for the least leakage into sump,} -1010 345 0 0 0.2 0.2 {}
+T {two in series against leakage into sump,} -1010 345 0 0 0.2 0.2 {}
 T {0.13u because a longer channel leaks more} -1010 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1000 420 0 0 {name=M21 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -980 390 0 1 {name=l289 sig_type=std_logic lab=tp_1}
 C {lab_pin.sym} -1020 420 0 0 {name=l290 sig_type=std_logic lab=phi1e}
-C {lab_pin.sym} -980 450 0 1 {name=l291 sig_type=std_logic lab=tp_2}
+C {lab_pin.sym} -980 450 0 1 {name=l291 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} -980 420 0 1 {name=l292 sig_type=std_logic lab=VSSA}
 T {in series with M1} -1010 465 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1000 540 0 0 {name=M22 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -980 510 0 1 {name=l293 sig_type=std_logic lab=tp_2}
-C {lab_pin.sym} -1020 540 0 0 {name=l294 sig_type=std_logic lab=phi1e}
-C {lab_pin.sym} -980 570 0 1 {name=l295 sig_type=std_logic lab=tp_3}
-C {lab_pin.sym} -980 540 0 1 {name=l296 sig_type=std_logic lab=VSSA}
-T {in series with M1} -1010 585 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1000 660 0 0 {name=M23 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -980 630 0 1 {name=l297 sig_type=std_logic lab=tp_3}
-C {lab_pin.sym} -1020 660 0 0 {name=l298 sig_type=std_logic lab=phi1e}
-C {lab_pin.sym} -980 690 0 1 {name=l299 sig_type=std_logic lab=tp_4}
-C {lab_pin.sym} -980 660 0 1 {name=l300 sig_type=std_logic lab=VSSA}
-T {in series with M1} -1010 705 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1000 780 0 0 {name=M24 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -980 750 0 1 {name=l301 sig_type=std_logic lab=tp_4}
-C {lab_pin.sym} -1020 780 0 0 {name=l302 sig_type=std_logic lab=phi1e}
-C {lab_pin.sym} -980 810 0 1 {name=l303 sig_type=std_logic lab=tp_5}
-C {lab_pin.sym} -980 780 0 1 {name=l304 sig_type=std_logic lab=VSSA}
-T {in series with M1} -1010 825 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1000 900 0 0 {name=M25 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -980 870 0 1 {name=l305 sig_type=std_logic lab=tp_5}
-C {lab_pin.sym} -1020 900 0 0 {name=l306 sig_type=std_logic lab=phi1e}
-C {lab_pin.sym} -980 930 0 1 {name=l307 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} -980 900 0 1 {name=l308 sig_type=std_logic lab=VSSA}
-T {in series with M1} -1010 945 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -860 300 0 0 {name=M2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -840 270 0 1 {name=l309 sig_type=std_logic lab=tn}
 C {lab_pin.sym} -880 300 0 0 {name=l310 sig_type=std_logic lab=phi1e}
@@ -329,33 +305,9 @@ T {matches M1} -870 345 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -860 420 0 0 {name=M26 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -840 390 0 1 {name=l313 sig_type=std_logic lab=tn_1}
 C {lab_pin.sym} -880 420 0 0 {name=l314 sig_type=std_logic lab=phi1e}
-C {lab_pin.sym} -840 450 0 1 {name=l315 sig_type=std_logic lab=tn_2}
+C {lab_pin.sym} -840 450 0 1 {name=l315 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} -840 420 0 1 {name=l316 sig_type=std_logic lab=VSSA}
 T {in series with M2} -870 465 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -860 540 0 0 {name=M27 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -840 510 0 1 {name=l317 sig_type=std_logic lab=tn_2}
-C {lab_pin.sym} -880 540 0 0 {name=l318 sig_type=std_logic lab=phi1e}
-C {lab_pin.sym} -840 570 0 1 {name=l319 sig_type=std_logic lab=tn_3}
-C {lab_pin.sym} -840 540 0 1 {name=l320 sig_type=std_logic lab=VSSA}
-T {in series with M2} -870 585 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -860 660 0 0 {name=M28 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -840 630 0 1 {name=l321 sig_type=std_logic lab=tn_3}
-C {lab_pin.sym} -880 660 0 0 {name=l322 sig_type=std_logic lab=phi1e}
-C {lab_pin.sym} -840 690 0 1 {name=l323 sig_type=std_logic lab=tn_4}
-C {lab_pin.sym} -840 660 0 1 {name=l324 sig_type=std_logic lab=VSSA}
-T {in series with M2} -870 705 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -860 780 0 0 {name=M29 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -840 750 0 1 {name=l325 sig_type=std_logic lab=tn_4}
-C {lab_pin.sym} -880 780 0 0 {name=l326 sig_type=std_logic lab=phi1e}
-C {lab_pin.sym} -840 810 0 1 {name=l327 sig_type=std_logic lab=tn_5}
-C {lab_pin.sym} -840 780 0 1 {name=l328 sig_type=std_logic lab=VSSA}
-T {in series with M2} -870 825 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -860 900 0 0 {name=M30 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -840 870 0 1 {name=l329 sig_type=std_logic lab=tn_5}
-C {lab_pin.sym} -880 900 0 0 {name=l330 sig_type=std_logic lab=phi1e}
-C {lab_pin.sym} -840 930 0 1 {name=l331 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} -840 900 0 1 {name=l332 sig_type=std_logic lab=VSSA}
-T {in series with M2} -870 945 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -720 300 0 0 {name=M3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -700 270 0 1 {name=l333 sig_type=std_logic lab=tp}
 C {lab_pin.sym} -740 300 0 0 {name=l334 sig_type=std_logic lab=phi2e}
@@ -395,38 +347,14 @@ C {lab_pin.sym} -240 270 0 1 {name=l349 sig_type=std_logic lab=sump}
 C {lab_pin.sym} -280 300 0 0 {name=l350 sig_type=std_logic lab=reset}
 C {lab_pin.sym} -240 330 0 1 {name=l351 sig_type=std_logic lab=rp_1}
 C {lab_pin.sym} -240 300 0 1 {name=l352 sig_type=std_logic lab=VSSA}
-T {static, six in series} -270 345 0 0 0.2 0.2 {}
-T {for the least leakage} -270 360 0 0 0.2 0.2 {}
+T {static, two in series} -270 345 0 0 0.2 0.2 {}
+T {against leakage} -270 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -260 420 0 0 {name=M33 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -240 390 0 1 {name=l353 sig_type=std_logic lab=rp_1}
 C {lab_pin.sym} -280 420 0 0 {name=l354 sig_type=std_logic lab=reset}
-C {lab_pin.sym} -240 450 0 1 {name=l355 sig_type=std_logic lab=rp_2}
+C {lab_pin.sym} -240 450 0 1 {name=l355 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} -240 420 0 1 {name=l356 sig_type=std_logic lab=VSSA}
 T {in series with M5} -270 465 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -260 540 0 0 {name=M34 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -240 510 0 1 {name=l357 sig_type=std_logic lab=rp_2}
-C {lab_pin.sym} -280 540 0 0 {name=l358 sig_type=std_logic lab=reset}
-C {lab_pin.sym} -240 570 0 1 {name=l359 sig_type=std_logic lab=rp_3}
-C {lab_pin.sym} -240 540 0 1 {name=l360 sig_type=std_logic lab=VSSA}
-T {in series with M5} -270 585 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -260 660 0 0 {name=M35 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -240 630 0 1 {name=l361 sig_type=std_logic lab=rp_3}
-C {lab_pin.sym} -280 660 0 0 {name=l362 sig_type=std_logic lab=reset}
-C {lab_pin.sym} -240 690 0 1 {name=l363 sig_type=std_logic lab=rp_4}
-C {lab_pin.sym} -240 660 0 1 {name=l364 sig_type=std_logic lab=VSSA}
-T {in series with M5} -270 705 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -260 780 0 0 {name=M36 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -240 750 0 1 {name=l365 sig_type=std_logic lab=rp_4}
-C {lab_pin.sym} -280 780 0 0 {name=l366 sig_type=std_logic lab=reset}
-C {lab_pin.sym} -240 810 0 1 {name=l367 sig_type=std_logic lab=rp_5}
-C {lab_pin.sym} -240 780 0 1 {name=l368 sig_type=std_logic lab=VSSA}
-T {in series with M5} -270 825 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -260 900 0 0 {name=M37 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -240 870 0 1 {name=l369 sig_type=std_logic lab=rp_5}
-C {lab_pin.sym} -280 900 0 0 {name=l370 sig_type=std_logic lab=reset}
-C {lab_pin.sym} -240 930 0 1 {name=l371 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} -240 900 0 1 {name=l372 sig_type=std_logic lab=VSSA}
-T {in series with M5} -270 945 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -120 300 0 0 {name=M6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -100 270 0 1 {name=l373 sig_type=std_logic lab=sumn}
 C {lab_pin.sym} -140 300 0 0 {name=l374 sig_type=std_logic lab=reset}
@@ -436,33 +364,9 @@ T {matches M5} -130 345 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -120 420 0 0 {name=M38 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -100 390 0 1 {name=l377 sig_type=std_logic lab=rn_1}
 C {lab_pin.sym} -140 420 0 0 {name=l378 sig_type=std_logic lab=reset}
-C {lab_pin.sym} -100 450 0 1 {name=l379 sig_type=std_logic lab=rn_2}
+C {lab_pin.sym} -100 450 0 1 {name=l379 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} -100 420 0 1 {name=l380 sig_type=std_logic lab=VSSA}
 T {in series with M6} -130 465 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -120 540 0 0 {name=M39 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -100 510 0 1 {name=l381 sig_type=std_logic lab=rn_2}
-C {lab_pin.sym} -140 540 0 0 {name=l382 sig_type=std_logic lab=reset}
-C {lab_pin.sym} -100 570 0 1 {name=l383 sig_type=std_logic lab=rn_3}
-C {lab_pin.sym} -100 540 0 1 {name=l384 sig_type=std_logic lab=VSSA}
-T {in series with M6} -130 585 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -120 660 0 0 {name=M40 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -100 630 0 1 {name=l385 sig_type=std_logic lab=rn_3}
-C {lab_pin.sym} -140 660 0 0 {name=l386 sig_type=std_logic lab=reset}
-C {lab_pin.sym} -100 690 0 1 {name=l387 sig_type=std_logic lab=rn_4}
-C {lab_pin.sym} -100 660 0 1 {name=l388 sig_type=std_logic lab=VSSA}
-T {in series with M6} -130 705 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -120 780 0 0 {name=M41 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -100 750 0 1 {name=l389 sig_type=std_logic lab=rn_4}
-C {lab_pin.sym} -140 780 0 0 {name=l390 sig_type=std_logic lab=reset}
-C {lab_pin.sym} -100 810 0 1 {name=l391 sig_type=std_logic lab=rn_5}
-C {lab_pin.sym} -100 780 0 1 {name=l392 sig_type=std_logic lab=VSSA}
-T {in series with M6} -130 825 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -120 900 0 0 {name=M42 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -100 870 0 1 {name=l393 sig_type=std_logic lab=rn_5}
-C {lab_pin.sym} -140 900 0 0 {name=l394 sig_type=std_logic lab=reset}
-C {lab_pin.sym} -100 930 0 1 {name=l395 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} -100 900 0 1 {name=l396 sig_type=std_logic lab=VSSA}
-T {in series with M6} -130 945 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 20 260 0 0 {name=M7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 40 230 0 1 {name=l205 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 0 260 0 0 {name=l206 sig_type=std_logic lab=reset}
