@@ -32,10 +32,14 @@ reset short or integrator 2's sampling gates moved the figure by under 0.02 dB, 
 the summing-node switches alone gave 69.2 dB (scratch copies of the ota_loop bench, ff_hot,
 schematic, 2026-12-24). In this kit a longer NMOS channel leaks more at 85 C (4.7 nS at
 0.3/0.13 um, 45 nS at 0.3/0.3 um, 92 nS at 0.3/1 um), and widths under 0.3 um leak more again,
-so the switches are 0.3/0.13 um devices in series. The top-plate switches to VSSA and the reset
-pull-downs have six each, and the transfer switches two, because their resistance is inside the
-loop in phi2. The six-device switch settles a 0.3 V step on 0.35 pF to 0.01% in 105 ns at
-ss_cold, against 400 ns. The input pair's gate current (0.11 nA at ff_hot) sets a floor near
+so the switches are 0.3/0.13 um devices in series. Six in series on the top-plate switches to
+VSSA and on the reset pull-downs gave 72.0 dB at ff_hot, three 71.4 dB and two 70.8 dB (ota_loop,
+ff_hot, schematic, 2026-12-24). The six-device stacks added 22 MOS to the whole circuit, and a
+30 us whole-circuit run at tt took 8.2% more CPU time than before the change, run side by side,
+against 6.1% with three and 1.3% with two (scratch cost decks, 2026-12-24), so two in series
+are used. The transfer switches have two as well, because their resistance is inside the loop in
+phi2. Six in series settled a 0.3 V step on 0.35 pF to 0.01% in 105 ns at ss_cold
+(step run of the switch alone), against 400 ns, and two have a third of their resistance. The input pair's gate current (0.11 nA at ff_hot) sets a floor near
 200 Hz that no switch change removes. Integrator 2 keeps its single switches (61.3 dB at ff_hot
 in ota2_loop, which has no gain row).
 
@@ -54,12 +58,14 @@ same booster, and neither the current nor the ota2 margins moved by more than 1 
 | top-plate and transfer switches at 0.3 um wide | 71.5 | 72.9 | 66.9 |
 | booster loads 8 um long | 73.2 | 74.1 | 69.5 |
 | booster pair 6 and 4 um, six switches in series | 75.1 | 76.1 | 72.0 |
+| the same with two switches in series | | | 70.8 |
 | dm_pm_deg, before and after | 69.0, 68.4 | 71.1, 70.4 | 66.9, 66.5 |
 | cm_gain_db, before and after | 64.9, 68.0 | 66.6, 70.7 | 63.6, 66.1 |
 | cm_pm_deg, before and after | 78.5, 76.7 | 78.5, 77.2 | 78.9, 76.9 |
 
-The ff_hot gain meets the plan's 72 dB budget with no margin, so extraction is expected to take
-it under 72 dB while it stays well above 66.
+With two switches in series the ff_hot gain is 70.8 dB, 1.2 dB short of the plan's 72 dB
+budget and 4.8 dB over the 66 dB kept for extraction. The 1.2 dB were traded for the CI time, which
+the whole-circuit runs at ss_cold set.
 
 **Slow CMFB convergence.** With 1 Cu refresh capacitors the common-mode error fell by a third
 per cycle. Refresh capacitors equal to the 2 Cu sense capacitors halve it each cycle, so the
