@@ -272,29 +272,33 @@ CI.
      - Cases on both sides of the balance (x1 = +300 mV against x2 = -140 mV and -151.5 mV), a
        balanced input, mid-level d or db counted wrong, db timed.
      - The clock_comparator bench at every corner.
-     - The cases at +300 mV against -140 and -151.5 mV, the balanced input and the mid-level
-       count exist. The decision time is taken from the latch's done signal, which covers d
-       and db alike. The run over 30 mismatch samples is not done yet.
+     - Done. The cases at +300 mV against -140 and -151.5 mV, the exactly balanced inputs and
+       the mid-level count are in the bench, a mid-level case also counts as wrong, and each
+       decision is timed to the later of done and the d and db crossings. The run over 30
+       mismatch samples is ``make comparator-mismatch`` (README, Comparator offset).
    * - 23
      - ota2_loop loads x2 with Cff2 to ground in both phases, while Cff2 is in series with the
        comparator's floating input in phi1 and off in phi2.
      - minor
      - Each phase's .ac with the load that the circuit has then.
      - The ota2_loop bench at every corner.
-     - Not yet. The benches still load each phase alike.
+     - Done. Both benches place the comparator cell, whose switches follow each state's
+       phases.
    * - 24
      - In .ac the summing nodes are tied to VSSA through the bench inductor, so the printed
        input common mode is 0 by construction.
      - minor
      - The common modes are read from the clocked transient and judged there.
-     - The ota_loop and ota2_loop benches.
-     - Not yet.
+     - The ota_loop and ota2_loop benches at every corner (rows ota_out_cm, ota_in_cm,
+       ota2_out_cm and ota2_in_cm).
+     - Done. The bench prints the figures and no longer stops on a common-mode error.
    * - 25
      - powerdown.pd_level is the d_cosim bridge's output, so no analog fault moves it.
      - minor
      - The power-down check reads analog nodes (bias outputs parked at their rails).
      - The powerdown bench at every corner.
-     - Not yet. The powerdown_pd row still reads the bridge.
+     - Done. The powerdown_bias and powerdown_tails rows read the parked bias outputs and
+       the OTA tail currents.
    * - 26
      - Both integrators' netlists define ota, cmfb, tg and tg_mid, and ngspice keeps the first
        definition, so a patch to integrator 2's copy changes nothing.
@@ -302,7 +306,9 @@ CI.
      - Faults are planted in the wiring of the using cell, and each fault's run is checked
        once to move its figure.
      - The faults check of the sign-off run.
-     - Not yet. No fault is planted.
+     - Not yet. No fault is planted. Two slips of integrator 2's CMFB wiring were run once in
+       a scratch copy (Design notes, Loop testbenches), and the one with the CMFB inputs
+       swapped fails ota2_out_cm.
    * - 27
      - .ci/run ran ``make lock``, which copied the locked limits over the committed copy, so a
        stale copy could never be reported.
