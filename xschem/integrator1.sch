@@ -286,53 +286,29 @@ T {top plates, opened on the early phases} -1000 220 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1000 300 0 0 {name=M1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -980 270 0 1 {name=l285 sig_type=std_logic lab=tp}
 C {lab_pin.sym} -1020 300 0 0 {name=l286 sig_type=std_logic lab=phi1e}
-C {lab_pin.sym} -980 330 0 1 {name=l287 sig_type=std_logic lab=tp_1}
+C {lab_pin.sym} -980 330 0 1 {name=l287 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} -980 300 0 1 {name=l288 sig_type=std_logic lab=VSSA}
-T {two in series against leakage into sump,} -1010 345 0 0 0.2 0.2 {}
+T {0.3u for the least leakage into sump,} -1010 345 0 0 0.2 0.2 {}
 T {0.13u because a longer channel leaks more} -1010 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1000 420 0 0 {name=M21 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -980 390 0 1 {name=l289 sig_type=std_logic lab=tp_1}
-C {lab_pin.sym} -1020 420 0 0 {name=l290 sig_type=std_logic lab=phi1e}
-C {lab_pin.sym} -980 450 0 1 {name=l291 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} -980 420 0 1 {name=l292 sig_type=std_logic lab=VSSA}
-T {in series with M1} -1010 465 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -860 300 0 0 {name=M2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -840 270 0 1 {name=l309 sig_type=std_logic lab=tn}
 C {lab_pin.sym} -880 300 0 0 {name=l310 sig_type=std_logic lab=phi1e}
-C {lab_pin.sym} -840 330 0 1 {name=l311 sig_type=std_logic lab=tn_1}
+C {lab_pin.sym} -840 330 0 1 {name=l311 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} -840 300 0 1 {name=l312 sig_type=std_logic lab=VSSA}
 T {matches M1} -870 345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -860 420 0 0 {name=M26 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -840 390 0 1 {name=l313 sig_type=std_logic lab=tn_1}
-C {lab_pin.sym} -880 420 0 0 {name=l314 sig_type=std_logic lab=phi1e}
-C {lab_pin.sym} -840 450 0 1 {name=l315 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} -840 420 0 1 {name=l316 sig_type=std_logic lab=VSSA}
-T {in series with M2} -870 465 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -720 300 0 0 {name=M3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -700 270 0 1 {name=l333 sig_type=std_logic lab=tp}
 C {lab_pin.sym} -740 300 0 0 {name=l334 sig_type=std_logic lab=phi2e}
-C {lab_pin.sym} -700 330 0 1 {name=l335 sig_type=std_logic lab=tps_1}
+C {lab_pin.sym} -700 330 0 1 {name=l335 sig_type=std_logic lab=sump}
 C {lab_pin.sym} -700 300 0 1 {name=l336 sig_type=std_logic lab=VSSA}
-T {two in series for less} -730 345 0 0 0.2 0.2 {}
+T {0.3u for less} -730 345 0 0 0.2 0.2 {}
 T {leakage into sump in phi1} -730 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -720 420 0 0 {name=M31 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -700 390 0 1 {name=l337 sig_type=std_logic lab=tps_1}
-C {lab_pin.sym} -740 420 0 0 {name=l338 sig_type=std_logic lab=phi2e}
-C {lab_pin.sym} -700 450 0 1 {name=l339 sig_type=std_logic lab=sump}
-C {lab_pin.sym} -700 420 0 1 {name=l340 sig_type=std_logic lab=VSSA}
-T {in series with M3} -730 465 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -580 300 0 0 {name=M4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -560 270 0 1 {name=l341 sig_type=std_logic lab=tn}
 C {lab_pin.sym} -600 300 0 0 {name=l342 sig_type=std_logic lab=phi2e}
-C {lab_pin.sym} -560 330 0 1 {name=l343 sig_type=std_logic lab=tns_1}
+C {lab_pin.sym} -560 330 0 1 {name=l343 sig_type=std_logic lab=sumn}
 C {lab_pin.sym} -560 300 0 1 {name=l344 sig_type=std_logic lab=VSSA}
 T {matches M3} -590 345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -580 420 0 0 {name=M32 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -560 390 0 1 {name=l345 sig_type=std_logic lab=tns_1}
-C {lab_pin.sym} -600 420 0 0 {name=l346 sig_type=std_logic lab=phi2e}
-C {lab_pin.sym} -560 450 0 1 {name=l347 sig_type=std_logic lab=sumn}
-C {lab_pin.sym} -560 420 0 1 {name=l348 sig_type=std_logic lab=VSSA}
-T {in series with M4} -590 465 0 0 0.2 0.2 {}
 
 T {reset} -400 220 0 0 0.3 0.3 {}
 C {tg_mid.sym} -400 300 0 0 {name=x13}
@@ -345,28 +321,16 @@ C {lab_pin.sym} -420 340 0 0 {name=l196 sig_type=std_logic lab=VSSA}
 C {sg13g2_pr/sg13_lv_nmos.sym} -260 300 0 0 {name=M5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -240 270 0 1 {name=l349 sig_type=std_logic lab=sump}
 C {lab_pin.sym} -280 300 0 0 {name=l350 sig_type=std_logic lab=reset}
-C {lab_pin.sym} -240 330 0 1 {name=l351 sig_type=std_logic lab=rp_1}
+C {lab_pin.sym} -240 330 0 1 {name=l351 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} -240 300 0 1 {name=l352 sig_type=std_logic lab=VSSA}
-T {static, two in series} -270 345 0 0 0.2 0.2 {}
+T {static, 0.3u} -270 345 0 0 0.2 0.2 {}
 T {against leakage} -270 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -260 420 0 0 {name=M33 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -240 390 0 1 {name=l353 sig_type=std_logic lab=rp_1}
-C {lab_pin.sym} -280 420 0 0 {name=l354 sig_type=std_logic lab=reset}
-C {lab_pin.sym} -240 450 0 1 {name=l355 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} -240 420 0 1 {name=l356 sig_type=std_logic lab=VSSA}
-T {in series with M5} -270 465 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -120 300 0 0 {name=M6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -100 270 0 1 {name=l373 sig_type=std_logic lab=sumn}
 C {lab_pin.sym} -140 300 0 0 {name=l374 sig_type=std_logic lab=reset}
-C {lab_pin.sym} -100 330 0 1 {name=l375 sig_type=std_logic lab=rn_1}
+C {lab_pin.sym} -100 330 0 1 {name=l375 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} -100 300 0 1 {name=l376 sig_type=std_logic lab=VSSA}
 T {matches M5} -130 345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -120 420 0 0 {name=M38 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -100 390 0 1 {name=l377 sig_type=std_logic lab=rn_1}
-C {lab_pin.sym} -140 420 0 0 {name=l378 sig_type=std_logic lab=reset}
-C {lab_pin.sym} -100 450 0 1 {name=l379 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} -100 420 0 1 {name=l380 sig_type=std_logic lab=VSSA}
-T {in series with M6} -130 465 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 20 260 0 0 {name=M7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 40 230 0 1 {name=l205 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 0 260 0 0 {name=l206 sig_type=std_logic lab=reset}
