@@ -102,7 +102,7 @@ class Waveforms:
 def three_strobes(current=-50e-6):
     """Three strobes with the second decision wrong, inside a conversion from 0.105 to 2.505 us."""
     waveforms = Waveforms(3, current=current)
-    for cycle, (input_volts, latch_n_low) in enumerate([(5e-3, True), (5e-3, False), (-5e-3, False)]):
+    for cycle, (input_volts, latch_n_low) in enumerate([(20e-3, True), (20e-3, False), (-20e-3, False)]):
         waveforms.strobe(cycle, input_volts, latch_n_low)
     waveforms.step("v(xadc.int_reset)", 0.1 * MICRO, 0.0)
     waveforms.step("v(ready)", 2.5 * MICRO, SUPPLY)
