@@ -32,16 +32,12 @@ reset short or integrator 2's sampling gates moved the figure by under 0.02 dB, 
 the summing-node switches alone gave 69.2 dB (scratch copies of the ota_loop bench, ff_hot,
 schematic, 2026-12-24). In this kit a longer NMOS channel leaks more at 85 C (4.7 nS at
 0.3/0.13 um, 45 nS at 0.3/0.3 um, 92 nS at 0.3/1 um), and widths under 0.3 um leak more again,
-so the switches are 0.3/0.13 um devices in series. Six in series on the top-plate switches to
-VSSA and on the reset pull-downs gave 72.0 dB at ff_hot, three 71.4 dB and two 70.8 dB (ota_loop,
-ff_hot, schematic, 2026-12-24). The six-device stacks added 22 MOS to the whole circuit, and a
-30 us whole-circuit run at tt took 8.2% more CPU time than before the change, run side by side,
-against 6.1% with three and 1.3% with two (scratch cost decks, 2026-12-24), so two in series
-are used. The transfer switches have two as well, because their resistance is inside the loop in
-phi2. Six in series settled a 0.3 V step on 0.35 pF to 0.01% in 105 ns at ss_cold
-(step run of the switch alone), against 400 ns, and two have a third of their resistance. The input pair's gate current (0.11 nA at ff_hot) sets a floor near
-200 Hz that no switch change removes. Integrator 2 keeps its single switches (61.3 dB at ff_hot
-in ota2_loop, which has no gain row).
+so the switches are single 0.3/0.13 um devices. Stacks of such devices divide the leakage
+further (72.0 dB at ff_hot with six in series on the top-plate switches to VSSA and the reset
+pull-downs, 71.4 dB with three, 70.8 dB with two), but they were dropped, as told under
+Whole-circuit runs (Stops at ff_hot with stacked switches). The input pair's gate current
+(0.11 nA at ff_hot) sets a floor near 200 Hz that no switch change removes. Integrator 2 keeps its wider single switches (62.1 dB at ff_hot in
+ota2_loop, which has no gain row).
 
 **OTA gain at ff_hot.** With the switch leakage removed the OTA still gave only about 69.5 dB of
 loop gain at ff_hot. The fold sinks sit at the edge of saturation at every corner, and the
@@ -57,15 +53,14 @@ same booster, and neither the current nor the ota2 margins moved by more than 1 
 | dm_gain_db, before | 71.2 | 72.8 | 62.3 |
 | top-plate and transfer switches at 0.3 um wide | 71.5 | 72.9 | 66.9 |
 | booster loads 8 um long | 73.2 | 74.1 | 69.5 |
-| booster pair 6 and 4 um, six switches in series | 75.1 | 76.1 | 72.0 |
-| the same with two switches in series | | | 70.8 |
-| dm_pm_deg, before and after | 69.0, 68.4 | 71.1, 70.4 | 66.9, 66.5 |
-| cm_gain_db, before and after | 64.9, 68.0 | 66.6, 70.7 | 63.6, 66.1 |
-| cm_pm_deg, before and after | 78.5, 76.7 | 78.5, 77.2 | 78.9, 76.9 |
+| booster pair 6 and 4 um, single 0.3 um switches | 75.1 | 76.1 | 69.3 |
+| dm_pm_deg, before and after | 69.0, 69.0 | 71.1, 71.2 | 66.9, 67.1 |
+| cm_gain_db, before and after | 64.9, 67.9 | 66.6, 69.8 | 63.6, 66.1 |
+| cm_pm_deg, before and after | 78.5, 78.9 | 78.5, 79.3 | 78.9, 78.4 |
 
-With two switches in series the ff_hot gain is 70.8 dB, 1.2 dB short of the plan's 72 dB
-budget and 4.8 dB over the 66 dB kept for extraction. The 1.2 dB were traded for the CI time, which
-the whole-circuit runs at ss_cold set.
+The ff_hot gain of 69.3 dB is 2.7 dB short of the plan's 72 dB budget and 3.3 dB over the
+66 dB kept for extraction. The stacks that reached 72 dB were given up for whole-circuit runs
+that reach their end.
 
 **Slow CMFB convergence.** With 1 Cu refresh capacitors the common-mode error fell by a third
 per cycle. Refresh capacitors equal to the 2 Cu sense capacitors halve it each cycle, so the
@@ -215,9 +210,35 @@ apart), and a held copy of done keeps it low until the next phi1e. It is high fo
 **Balanced input left at mid-supply.** With both integrators shorted in the wake and reset
 cycles the latch sees exactly equal inputs, and with no mismatch it rested at its metastable
 point with d and db near 0.57 V, which turns both DAC select gates half on. Minn is 5% wider
-than Minp (4.2 um against 4 um), which puts the trip point at +3.1 mV at the latch input at
-tt, +1.9 mV at ss_cold and +5.0 mV at ff_hot, so a balanced input decides d = 0 within 0.6 to
-1.7 ns. The loop suppresses this offset like its other second-stage errors.
+than Minp (4.2 um against 4 um), so a balanced input decides d = 0. With the latch devices of
+today the trip point at the latch input, read as the strobe starts, is +4.71 mV at tt, +3.48 mV at
+ss_cold and +6.51 mV at ff_hot (clock_comparator.trip_mv, schematic, 2026-12-24). The loop
+suppresses this offset like its other second-stage errors.
+
+**Decision time read from done alone.** The clock and comparator bench timed each decision from
+the strobe to the latch's done signal, so d and db themselves were never timed. For each strobe
+whose outputs change, the bench now takes the later of done and the d and db crossings of half
+the supply, which times decisions to 1 and to 0 alike, and a case that leaves d or db between
+10% and 90% of VDDA counts as a wrong decision as well as a mid-level one. Cases 4 and 5
+(x1 = +300 mV against x2 = -140 and -151.5 mV) sit at +6.7 and -0.7 mV at the latch input, either
+side of the 1 : 2 balance, and the exactly balanced cases decide 0 at every corner.
+
+**Offset spread of the latch.** Over 30 mismatch samples at tt the trip point at the latch input
+spread from -78.1 to +99.4 mV, with a mean of +4.0 mV and a sigma of 45.5 mV (make
+comparator-mismatch, schematic, 2026-12-24). The ideal loop, run in Python with a comparator
+offset, keeps x1 and x2 within 0.43 V differential up to an offset of 0.2 V in x1 + 2 x2, about
+60 mV at the latch input, while 0.3 V there takes x1 to 0.60 V and 0.45 V takes x2 to 1.6 V, past
+the OTA's swing. The cross-coupled NMOS caused most of the spread. The input pair decides with
+its gates near VDDA, so it gives little gain before the latch fires, and the latch's own mismatch
+reaches the input nearly in full. At 1/0.13 um each cross NMOS also carries the kit's length
+spread, which does not average with area. With mismatch switched on one group of devices at a
+time in a scratch copy of the comparator, the cross NMOS gave 28.0 mV of the 35.4 mV there, the
+input pair 5.2 mV and the cross PMOS 2.8 mV, and longer cross devices (0.5 and 1 um) spread
+wider than 0.26 um. The cross NMOS are now 8/0.26 um in two fingers and the cross PMOS 2/0.26 um,
+with the input pair, tail, resets and Cff as before. The same 30 samples then spread from -10.7
+to +19.4 mV with a sigma of 6.8 mV (about 22 mV in x1 + 2 x2), and the decision takes at most
+1.11 ns. The nominal decisions take 0.94, 1.67 and 0.72 ns at tt, ss_cold and ff_hot, and the
+power-down current moved by under 3 pA.
 
 **SR latch at mid-supply before the first decision.** The latch's operating point at power-up
 can rest at d = db = 0.6 V, and nothing sets it until the first strobe. An NMOS driven by pd now
@@ -285,6 +306,19 @@ under the accurate settings. The plan's target of 12 CPU-minutes a conversion is
 three attempts are the third clock generator (1,675 to 1,341 time points a cycle) and the two
 cheaper settings above.
 
+**Stops at ff_hot with stacked switches.** With the summing-node switches of integrator 1 drawn
+as stacks of 0.3/0.13 um devices, the convert bench stopped with "timestep too small" at ff_hot:
+at 200.25 us at 0.9858276 V with stacks of six, and at 108.25 us at 0.1141724 V with stacks of
+two, each at the start of a rising CLK edge. The other runs of the same circuits reached READY
+with small errors: 64 at ss_cold and 0.1141724 V and 4031 at tt and 0.9858276 V with six, and
+4030 at ff_hot and 0.9858276 V with two (signoff sim of the convert bench, schematic,
+2026-12-24). The nine whole-circuit runs of the last clean-clone CI before the change had no
+stop. Each stack leaves a node between two off devices whose only capacitance is two junctions
+of a 0.3 um device, about 0.2 fF, which is the kind of floating stack node that the plan keeps
+out of the clock generator. The switches are single devices again, which keeps 69.3 dB at
+ff_hot. The stop was not pinned to a node, because the diagnostic build that names the diverging
+nodes is not part of this project.
+
 **Judging a decision.** The first count of wrong decisions read the latch input where the strobe
 crossed half the supply, and the accurate tt run at 0.9858276 V showed one wrong decision at
 166.75 us: 2.85 mV before the strobe, 1.9 mV at its half-way point and then 8 mV as the latch's
@@ -301,11 +335,11 @@ phi1e.
 and the same stops to each of the 30 samples without changing what x1 sees, so the bench loads
 x1 with integrator 2 and the comparator's Cff1 capacitors. With the real clock generator one of
 30 samples stopped with "timestep too small" and 9 found no operating point at full supply
-(2026-12-23). The bench now ramps VDDA from 0 over 1 us and is clocked by bench phases with the
-clock generator's tt timing (1 ns edges, 15 ns gaps, phi2d 2 ns after phi2) through 100 Ohm, so
-no clock-generator burst falls in it. All 30 samples ran, -3.30 to 3.51 mV with a sigma of 1.79
-mV against +/-8 mV, in 6.8 CPU-minutes (`signoff sim signoff/monitor_adc.toml offset --corner
-tt`, schematic, 2026-12-24).
+(2026-12-23). The bench ramps VDDA from 0 over 1 us and is clocked by bench phases through
+100 Ohm, so no clock-generator burst falls in it. Their edges are the clock generator's own at
+tt, read from a scratch run of the clock_comparator deck as 50% points and edge times (gaps of
+15 to 16 ns, phi2d 2.4 ns behind phi2), and the decisions change as the latch decides. The
+offset row holds its samples at tt alone, so the tt edges are the ones that matter.
 
 ## Sequencer
 
