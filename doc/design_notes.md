@@ -319,6 +319,17 @@ out of the clock generator. The switches are single devices again, which keeps 6
 ff_hot. The stop was not pinned to a node, because the diagnostic build that names the diverging
 nodes is not part of this project.
 
+**Power-down check read from the bridge.** The powerdown bench judged pd_level, the output of
+the d_cosim bridge, which is at VDDD by construction, so no analog fault could move it. The bench
+now reads analog nodes over its last 20 us: the largest distance of vbp and vbpc from VDDA and of
+vfold and vbn from VSSA (bias_park_mv, row powerdown_bias) and the larger channel current of the
+two OTA tail devices (tail_off_na, row powerdown_tails). A scratch copy of the core with the bias
+cell's pd tied to VSSA gave 658.7 mV, 12.9 uA of tail current and 52.0 uA of supply current at
+tt and 85 C, so both rows fail when the bias is left running (powerdown bench, schematic,
+2026-12-24). signoff takes a figure far below its limit for a unit slip, so the bench lists
+bias_park_mv under as_printed. The tail probes name schematic devices, so they must follow the
+device names once integrator 1 is extracted.
+
 **Judging a decision.** The first count of wrong decisions read the latch input where the strobe
 crossed half the supply, and the accurate tt run at 0.9858276 V showed one wrong decision at
 166.75 us: 2.85 mV before the strobe, 1.9 mV at its half-way point and then 8 mV as the latch's
