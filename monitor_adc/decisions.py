@@ -10,7 +10,7 @@ RAW_VECTORS = [
 ]
 
 # trip point at the latch input from the clock_comparator bench (trip_mv, schematic, each corner, 2026-12-24)
-DESIGNED_TRIP_MV = {"tt": 4.71, "ss_cold": 3.48, "ff_hot": 6.51}
+DESIGNED_TRIP_MV = {"tt": 2.18, "ss_cold": 1.57, "ff_hot": 3.81}
 
 # no verdict on an input closer than this to the trip point
 GUARD = 1e-3

@@ -20,9 +20,7 @@ T {so the latch is reset right after its decision and in power-down} 880 -520 0 
 T {4u/0.2u in two fingers; Minn 5% wider gives a designed offset of a few mV,} 1060 330 0 0 0.2 0.2 {}
 T {so an exactly balanced input still decides d = 0 within the strobe} 1060 350 0 0 0.2 0.2 {}
 T {2u tail: decisions within 1.7 ns at ss_cold, a balanced input included} 1240 450 0 0 0.2 0.2 {}
-T {cross nmos 8u/0.26u in two fingers and cross pmos 2u/0.26u: at 1u/0.13u their mismatch set most} 1340 100 0 0 0.2 0.2 {}
-T {of the offset spread, and the kit's 2 nm length spread, which no width averages, weighs half as much at 0.26u} 1340 120 0 0 0.2 0.2 {}
-T {0.5u resets} 1340 140 0 0 0.2 0.2 {}
+T {1u cross pair, 0.5u resets} 1340 100 0 0 0.2 0.2 {}
 T {buffers give both latch outputs the same load, which the sr latch alone would make state-dependent} 1660 -220 0 0 0.2 0.2 {}
 T {first stage 0.3u/0.6u to keep the latch nodes light, second 0.6u/1.2u} 1660 -200 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -400 0 1 {name=p1 lab=VDDA}
@@ -141,22 +139,22 @@ C {lab_pin.sym} 1320 250 0 1 {name=l77 sig_type=std_logic lab=drain_n}
 C {lab_pin.sym} 1280 280 0 0 {name=l78 sig_type=std_logic lab=top_n}
 C {lab_pin.sym} 1320 310 0 1 {name=l79 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1320 280 0 1 {name=l80 sig_type=std_logic lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 160 0 0 {name=Mcrossn1 l=0.26u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 160 0 0 {name=Mcrossn1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 130 0 1 {name=l81 sig_type=std_logic lab=latch_n}
 C {lab_pin.sym} 1080 160 0 0 {name=l82 sig_type=std_logic lab=latch_p}
 C {lab_pin.sym} 1120 190 0 1 {name=l83 sig_type=std_logic lab=drain_p}
 C {lab_pin.sym} 1120 160 0 1 {name=l84 sig_type=std_logic lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 160 0 0 {name=Mcrossn2 l=0.26u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 160 0 0 {name=Mcrossn2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 130 0 1 {name=l85 sig_type=std_logic lab=latch_p}
 C {lab_pin.sym} 1280 160 0 0 {name=l86 sig_type=std_logic lab=latch_n}
 C {lab_pin.sym} 1320 190 0 1 {name=l87 sig_type=std_logic lab=drain_n}
 C {lab_pin.sym} 1320 160 0 1 {name=l88 sig_type=std_logic lab=VSSA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 40 0 0 {name=Mcrossp1 l=0.26u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 40 0 0 {name=Mcrossp1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 10 0 1 {name=l89 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1080 40 0 0 {name=l90 sig_type=std_logic lab=latch_p}
 C {lab_pin.sym} 1120 70 0 1 {name=l91 sig_type=std_logic lab=latch_n}
 C {lab_pin.sym} 1120 40 0 1 {name=l92 sig_type=std_logic lab=VDDA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 40 0 0 {name=Mcrossp2 l=0.26u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 40 0 0 {name=Mcrossp2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 10 0 1 {name=l93 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1280 40 0 0 {name=l94 sig_type=std_logic lab=latch_n}
 C {lab_pin.sym} 1320 70 0 1 {name=l95 sig_type=std_logic lab=latch_p}

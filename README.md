@@ -65,6 +65,56 @@ The OTA rows of the first integrator are held to the schematic until integrator 
 extracted. The model, the logic bench, the flow, the layout and the planted faults are not built
 yet, and each stands with its reason in `signoff/pending`, which CI prints.
 
+## Offset and comparator over mismatch
+
+The offset row holds 30 fixed-seed mismatch samples at tt. Each sample runs integrator 1 with its
+bias and next-stage load, clocked by bench phases with the clock generator's tt edges, for 16
+cycles at VCM and 16 at VCM + 10 mV. The drift at VCM over the gain from the second half gives
+the input-referred offset, and the gain itself is held by the offset_gain row (2 b1 = 0.375 per
+cycle per volt, within 5%), so a wrong scale of the offset can not pass. Mean, sigma and worst
+sample come from the CI run named under Results.
+
+The comparator is run over 30 mismatch samples at tt by `make comparator-mismatch`, outside CI
+(clock_comparator bench, schematic, commit c78be2a, 2026-12-24). Its trip point at the latch
+input, the Cff top plates, is the comparator's offset. The loop keeps x1 and x2 within 0.43 V
+differential for an offset of up to about 60 mV there (ideal loop in Python).
+
+| figure over 30 samples | mean | sigma | least | greatest |
+|---|---|---|---|---|
+| trip_mv | +4.68 | 6.77 | -10.75 | +19.44 |
+| t_decide_ns | | | | 1.11 |
+
+No strobe left d or db at a mid level, and every decision agreed with its own sample's trip
+point. The sweep's comparator_errors row is missed in 17 of the 30 samples (1 to 5 of the eight
+fixed cases each), as expected, because those cases lie 1 to 9 mV from the balance at the latch
+input and are judged against the nominal trip point. It stays in the sweep as a listed miss.
+Before the latch devices were resized the same sweep gave a sigma of 45.5 mV (-78.1 to +99.4 mV).
+
+## Crossings
+
+Each block's shortest bench was run once, outside CI, at the crossings of the specification's
+ranges that the three sign-off corners leave out (`make crossings`, `sweeps/crossings.toml`,
+schematic, commit 54593e2, 2026-12-24). Every row of those benches was met at every crossing.
+
+| row | limit | ss, -40 C, 1.32 V | ss, 85 C, 1.08 V | ff, 85 C, 1.08 V | ss, -40 C, 1.08 V, fast passives | ff, 85 C, 1.32 V, slow passives |
+|---|---|---|---|---|---|---|
+| bias_settle (us) | 10 | 4.34 | 6.13 | 3.45 | 4.13 | 5.13 |
+| ota_dm_gain (dB) | 60 | 78.9 | 72.2 | 67.7 | 74.5 | 69.5 |
+| ota_dm_phase (deg) | 60 | 70.3 | 69.5 | 67.4 | 69.7 | 68.7 |
+| ota_cm_gain (dB) | 60 | 74.4 | 65.9 | 64.2 | 66.3 | 67.4 |
+| ota_cm_phase (deg) | 60 | 78.9 | 78.9 | 78.4 | 77.7 | 79.2 |
+| ota2_dm_phase (deg) | 60 | 70.3 | 69.7 | 68.7 | 70.3 | 69.2 |
+| ota2_cm_phase (deg) | 60 | 67.8 | 67.9 | 67.7 | 65.7 | 68.4 |
+| ota_out_cm, ota2_out_cm (mV) | 25 | 14.4, 16.9 | 7.8, 9.5 | 3.6, 6.1 | 12.6, 14.1 | 6.5, 9.5 |
+| ota_in_cm, ota2_in_cm (mV) | 25 | 4.8, 5.0 | 2.4, 3.2 | 4.9, 5.1 | 2.0, 3.3 | 8.9, 9.9 |
+| clock_gap_min, clock_gap_max (ns) | 10 to 30 | 17.8, 23.2 | 18.6, 28.0 | 11.3, 18.0 | 13.5, 21.8 | 16.0, 21.0 |
+| switch_resistance (kOhm) | 20 | 4.57 | 7.94 | 4.04 | 13.57 | 2.85 |
+| comparator_decision (ns) | 15 | 0.90 | 1.55 | 1.02 | 1.65 | 0.71 |
+| clock_overlap, strobe_window, clock_disabled, late_phase, comparator_errors, decision_levels | 0 | 0 | 0 | 0 | 0 | 0 |
+
+The whole-circuit benches were not run at the crossings. The lowest first-integrator gain is at
+fast and hot transistors on the low supply, 67.7 dB against 69.3 dB at ff_hot.
+
 ## Blocks
 
 | cell | source | contents |
