@@ -30,6 +30,34 @@ run of commit 0de2713 on 2026-12-24 (`.ci/run`, whose `signoff run signoff/monit
 printed them). Whole-circuit figures come from the first conversion after EN, as the macro is
 used.
 
+Integrator 1's summing-node switches, the OTA's booster and the bias's vfold node have changed
+since then. The block benches of commit c3c48f4 give the figures below (`signoff sim
+signoff/monitor_adc.toml` at tt, ss_cold and ff_hot, schematic, 2026-12-24). The whole circuit
+of that commit has not been through a clean-clone CI yet, so its whole-circuit figures are not
+recorded here. The CI run of commit 57c23a4, whose circuit differed from it only in the latch's
+cross-coupled devices, returned 64 and 4031 at tt and ss_cold and 65 and 4030 at ff_hot at the
+range ends.
+
+| row | figure | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| ota_dm_gain | ota_loop.dm_gain_db | 60 dB | 75.1 | 76.1 | 69.3 |
+| ota_dm_phase | ota_loop.dm_pm_deg | 60 deg | 69.0 | 71.2 | 67.1 |
+| ota_cm_gain | ota_loop.cm_gain_db | 60 dB | 67.9 | 69.8 | 66.1 |
+| ota_cm_phase | ota_loop.cm_pm_deg | 60 deg | 78.9 | 79.3 | 78.4 |
+| ota_out_cm, ota_in_cm | ota_loop.out_cm_error_mv, in_cm_mv | 25 mV | 9.6, 4.9 | 11.9, 1.8 | 8.5, 10.2 |
+| ota2_dm_phase | ota2_loop.dm_pm_deg | 60 deg | 69.7 | 70.9 | 68.5 |
+| ota2_cm_phase | ota2_loop.cm_pm_deg | 60 deg | 67.9 | 66.6 | 67.7 |
+| ota2_out_cm, ota2_in_cm | ota2_loop.out_cm_error_mv, in_cm_mv | 25 mV | 12.5, 5.4 | 13.4, 2.7 | 11.9, 10.5 |
+| comparator_decision | clock_comparator.t_decide_ns | 15 ns | 0.93 | 1.87 | 0.64 |
+| bias_settle | bias_start.settle_us | 10 us | 4.12 | 4.41 | 4.11 |
+| powerdown_current | powerdown.idd_na at 85 C | 500 nA | 58.4 | 19.4 | 177.1 |
+| powerdown_bias, powerdown_tails | powerdown.bias_park_mv, tail_off_na at 85 C | 10 mV, 20 nA | 0.083, 0.57 | 0.038, 0.16 | 0.153, 2.10 |
+
+The offset over 30 samples at tt was -4.23 to +3.24 mV, mean -0.30 mV and sigma 1.95 mV, with
+a gain of 0.3708 to 0.3722 per cycle (clean-clone CI of commit 57c23a4, whose integrator 1 is that
+of c3c48f4). Mean minus three sigma is -6.16 mV against the plan's 6 mV budget and stands open
+as offset_spread in `signoff/pending`. The table of commit 0de2713 follows.
+
 | row | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | function_typical, mid_code | mid_scale.error_lsb (first conversion at 0.55 V) | 12 LSB | 1 | 0 | 1 |
@@ -74,27 +102,27 @@ the input-referred offset, and the gain itself is held by the offset_gain row (2
 cycle per volt, within 5%), so a wrong scale of the offset can not pass. Mean, sigma and worst
 sample come from the CI run named under Results.
 
-The comparator is run over 30 mismatch samples at tt by `make comparator-mismatch`, outside CI
-(clock_comparator bench, schematic, commit c78be2a, 2026-12-24). Its trip point at the latch
-input, the Cff top plates, is the comparator's offset. The loop keeps x1 and x2 within 0.43 V
-differential for an offset of up to about 60 mV there (ideal loop in Python).
+The comparator is run over 30 mismatch samples at tt by `make comparator-mismatch`, outside CI.
+Its trip point at the latch input, the Cff top plates, is the comparator's offset. The loop
+keeps x1 and x2 within 0.43 V differential for an offset of up to about 60 mV there (ideal loop
+in Python), and the present latch misses that (clock_comparator bench, schematic, commit
+d8af249, 2026-12-24).
 
-| figure over 30 samples | mean | sigma | least | greatest |
+| latch, 30 samples at tt | trip_mv mean | sigma | least | greatest |
 |---|---|---|---|---|
-| trip_mv | +4.68 | 6.77 | -10.75 | +19.44 |
-| t_decide_ns | | | | 1.11 |
+| cross-coupled devices 1/0.13 um (present) | +3.98 | 45.5 | -78.1 | +99.4 |
+| cross NMOS 8/0.26 um, cross PMOS 2/0.26 um (commit c78be2a) | +4.68 | 6.77 | -10.75 | +19.44 |
 
-No strobe left d or db at a mid level, and every decision agreed with its own sample's trip
-point. The sweep's comparator_errors row is missed in 17 of the 30 samples (1 to 5 of the eight
-fixed cases each), as expected, because those cases lie 1 to 9 mV from the balance at the latch
-input and are judged against the nominal trip point. It stays in the sweep as a listed miss.
-Before the latch devices were resized the same sweep gave a sigma of 45.5 mV (-78.1 to +99.4 mV).
+The resized latch was taken back out because in the whole circuit it decided up to 1 mV away
+from its bench trip point, and the convert_decisions row judged one decision wrong at tt and
+0.1141724 V (clean-clone CI of commit 57c23a4). The spread stands open as comparator_offset in
+`signoff/pending` (Design notes, Comparator).
 
 ## Crossings
 
 Each block's shortest bench was run once, outside CI, at the crossings of the specification's
 ranges that the three sign-off corners leave out (`make crossings`, `sweeps/crossings.toml`,
-schematic, commit 54593e2, 2026-12-24). Every row of those benches was met at every crossing.
+schematic, commit c3c48f4, 2026-12-24). Every row of those benches was met at every crossing.
 
 | row | limit | ss, -40 C, 1.32 V | ss, 85 C, 1.08 V | ff, 85 C, 1.08 V | ss, -40 C, 1.08 V, fast passives | ff, 85 C, 1.32 V, slow passives |
 |---|---|---|---|---|---|---|
@@ -105,11 +133,11 @@ schematic, commit 54593e2, 2026-12-24). Every row of those benches was met at ev
 | ota_cm_phase (deg) | 60 | 78.9 | 78.9 | 78.4 | 77.7 | 79.2 |
 | ota2_dm_phase (deg) | 60 | 70.3 | 69.7 | 68.7 | 70.3 | 69.2 |
 | ota2_cm_phase (deg) | 60 | 67.8 | 67.9 | 67.7 | 65.7 | 68.4 |
-| ota_out_cm, ota2_out_cm (mV) | 25 | 14.4, 16.9 | 7.8, 9.5 | 3.6, 6.1 | 12.6, 14.1 | 6.5, 9.5 |
-| ota_in_cm, ota2_in_cm (mV) | 25 | 4.8, 5.0 | 2.4, 3.2 | 4.9, 5.1 | 2.0, 3.3 | 8.9, 9.9 |
+| ota_out_cm, ota2_out_cm (mV) | 25 | 14.4, 16.9 | 7.8, 9.5 | 3.6, 6.1 | 12.6, 14.2 | 6.4, 9.5 |
+| ota_in_cm, ota2_in_cm (mV) | 25 | 4.8, 5.0 | 2.4, 3.2 | 4.9, 5.2 | 2.0, 3.1 | 8.9, 9.8 |
 | clock_gap_min, clock_gap_max (ns) | 10 to 30 | 17.8, 23.2 | 18.6, 28.0 | 11.3, 18.0 | 13.5, 21.8 | 16.0, 21.0 |
 | switch_resistance (kOhm) | 20 | 4.57 | 7.94 | 4.04 | 13.57 | 2.85 |
-| comparator_decision (ns) | 15 | 0.90 | 1.55 | 1.02 | 1.65 | 0.71 |
+| comparator_decision (ns) | 15 | 0.89 | 1.55 | 0.94 | 1.88 | 0.64 |
 | clock_overlap, strobe_window, clock_disabled, late_phase, comparator_errors, decision_levels | 0 | 0 | 0 | 0 | 0 | 0 |
 
 The whole-circuit benches were not run at the crossings. The lowest first-integrator gain is at

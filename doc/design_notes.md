@@ -79,8 +79,8 @@ release it once the core runs.
 **vfold kicked by the boosters.** With the wider booster pair of the OTA (OTA and integrators)
 each clock edge kicked vfold by 2.5% at ss_cold, and it had not recovered within 1% by the
 middle of the next phase, so bias_start read 11.65 us against 10 us (bias_start, ss_cold,
-schematic, 2026-12-24). A 0.6 pF cap_cmim on vfold holds it, and bias_start reads 4.12, 4.40
-and 3.24 us at tt, ss_cold and ff_hot.
+schematic, 2026-12-24). A 0.6 pF cap_cmim on vfold holds it, and bias_start reads 4.12, 4.41
+and 4.11 us at tt, ss_cold and ff_hot with the present integrator 1 (commit c3c48f4).
 
 ## Loop testbenches
 
@@ -234,11 +234,23 @@ reaches the input nearly in full. At 1/0.13 um each cross NMOS also carries the 
 spread, which does not average with area. With mismatch switched on one group of devices at a
 time in a scratch copy of the comparator, the cross NMOS gave 28.0 mV of the 35.4 mV there, the
 input pair 5.2 mV and the cross PMOS 2.8 mV, and longer cross devices (0.5 and 1 um) spread
-wider than 0.26 um. The cross NMOS are now 8/0.26 um in two fingers and the cross PMOS 2/0.26 um,
-with the input pair, tail, resets and Cff as before. The same 30 samples then spread from -10.7
-to +19.4 mV with a sigma of 6.8 mV (about 22 mV in x1 + 2 x2), and the decision takes at most
-1.11 ns. The nominal decisions take 0.94, 1.67 and 0.72 ns at tt, ss_cold and ff_hot, and the
-power-down current moved by under 3 pA.
+wider than 0.26 um. Cross NMOS of 8/0.26 um in two fingers and cross PMOS of 2/0.26 um, with the input pair, tail,
+resets and Cff as before, gave -10.7 to +19.4 mV with a sigma of 6.8 mV over the same 30 samples
+(about 22 mV in x1 + 2 x2), decisions within 1.11 ns, and power-down current within 3 pA
+(commit c78be2a). In the clean-clone CI of commit 57c23a4 that latch decided up to 1 mV away
+from its bench trip point in the whole circuit: at tt the decisions near the trip point changed
+sign at about 5.1 mV in the mid_scale run and between 5.65 and 5.77 mV in the convert run at
+0.1141724 V, against 4.71 mV from the bench (4.79 mV from a binary search of the same bench), so
+convert_decisions judged one decision wrong there, while every code was within 1 LSB. The
+smaller latch, whose whole-circuit decisions had matched its bench trip points, was put back,
+and the spread stands open (comparator_offset in signoff/pending). The resized latch's
+decisions follow the input over a longer evaluation, which is the likely cause, but it was not
+run further.
+
+**Offset bench at ss_cold.** Sample 23 of the offset bench stopped with "timestep too small" at
+29.8 us when the mismatch samples were run at ss_cold as well as tt (signoff sim of the offset
+bench, commit c3c48f4, 2026-12-24). The offset row holds its samples at tt alone, so CI does
+not run it, but the stop was not looked into.
 
 **SR latch at mid-supply before the first decision.** The latch's operating point at power-up
 can rest at d = db = 0.6 V, and nothing sets it until the first strobe. An NMOS driven by pd now
