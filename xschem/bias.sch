@@ -75,12 +75,12 @@ C {lab_pin.sym} 380 -500 0 0 {name=p41 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 420 -470 0 1 {name=p42 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 420 -500 0 1 {name=p43 sig_type=std_logic lab=VDDA}
 T {matches M1} 440 -510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -380 0 0 {name=M9 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -380 0 0 {name=M9 l=4u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -410 0 1 {name=p44 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 380 -380 0 0 {name=p45 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 420 -350 0 1 {name=p46 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 420 -380 0 1 {name=p47 sig_type=std_logic lab=VSSA}
-T {own branch, away from the core} 440 -390 0 0 0.2 0.2 {}
+T {own branch, L of the vbn fold sinks} 440 -390 0 0 0.2 0.2 {}
 T {because the cmfb kicks vbn} 440 -375 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -500 0 0 {name=M10 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -530 0 1 {name=p48 sig_type=std_logic lab=VDDA}

@@ -46,19 +46,19 @@ C {lab_pin.sym} 20 -380 0 1 {name=p23 sig_type=std_logic lab=VDDA}
 T {matches M2} 40 -330 0 0 0.2 0.2 {}
 
 T {fold sinks} -200 -250 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 -180 0 0 {name=M4 l=2u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 -180 0 0 {name=M4 l=4u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 -210 0 1 {name=p24 sig_type=std_logic lab=fp}
 C {lab_pin.sym} -220 -180 0 0 {name=p25 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} -180 -150 0 1 {name=p26 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} -180 -180 0 1 {name=p27 sig_type=std_logic lab=VSSA}
-T {20 um2 for offset, 5 units} -260 -130 0 0 0.2 0.2 {}
+T {80 um2: the largest offset term, 5 units} -260 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -60 -180 0 0 {name=M5 l=2u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -40 -210 0 1 {name=p28 sig_type=std_logic lab=fp}
 C {lab_pin.sym} -80 -180 0 0 {name=p29 sig_type=std_logic lab=cmg}
 C {lab_pin.sym} -40 -150 0 1 {name=p30 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} -40 -180 0 1 {name=p31 sig_type=std_logic lab=VSSA}
-T {cm half, matches M4} -90 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 80 -180 0 0 {name=M6 l=2u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cm half, 5 units; 20 um2 keeps cmg light} -90 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 80 -180 0 0 {name=M6 l=4u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 100 -210 0 1 {name=p32 sig_type=std_logic lab=fn}
 C {lab_pin.sym} 60 -180 0 0 {name=p33 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 100 -150 0 1 {name=p34 sig_type=std_logic lab=VSSA}
@@ -69,7 +69,7 @@ C {lab_pin.sym} 240 -210 0 1 {name=p36 sig_type=std_logic lab=fn}
 C {lab_pin.sym} 200 -180 0 0 {name=p37 sig_type=std_logic lab=cmg}
 C {lab_pin.sym} 240 -150 0 1 {name=p38 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 240 -180 0 1 {name=p39 sig_type=std_logic lab=VSSA}
-T {matches M4} 200 -130 0 0 0.2 0.2 {}
+T {matches M5} 200 -130 0 0 0.2 0.2 {}
 
 T {boosted nmos cascodes} -200 -80 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 0 0 0 {name=M8 l=1u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
