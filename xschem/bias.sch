@@ -69,19 +69,26 @@ C {lab_pin.sym} -280 -180 0 1 {name=p39 sig_type=std_logic lab=VSSA}
 T {pulls vbp down until n1 rises} -260 -190 0 0 0.2 0.2 {}
 
 T {outputs} 400 -560 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -500 0 0 {name=M8 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -500 0 0 {name=M8 l=2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -530 0 1 {name=p40 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 380 -500 0 0 {name=p41 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 420 -470 0 1 {name=p42 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 420 -500 0 1 {name=p43 sig_type=std_logic lab=VDDA}
-T {matches M1} 440 -510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -380 0 0 {name=M9 l=4u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {two units, one for each diode} 440 -510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -380 0 0 {name=M9 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -410 0 1 {name=p44 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 380 -380 0 0 {name=p45 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 420 -350 0 1 {name=p46 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 420 -380 0 1 {name=p47 sig_type=std_logic lab=VSSA}
-T {own branch, L of the vbn fold sinks} 440 -390 0 0 0.2 0.2 {}
+T {unit finger of the cm-half sinks} 440 -390 0 0 0.2 0.2 {}
 T {because the cmfb kicks vbn} 440 -375 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -290 0 0 {name=M19 l=4u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 -320 0 1 {name=p90 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 380 -290 0 0 {name=p91 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 420 -260 0 1 {name=p92 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 420 -290 0 1 {name=p93 sig_type=std_logic lab=VSSA}
+T {two fingers of the vbn sinks: each sink half} 440 -300 0 0 0.2 0.2 {}
+T {copies its own diode, so L drops out of the sum} 440 -285 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -500 0 0 {name=M10 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -530 0 1 {name=p48 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 680 -500 0 0 {name=p49 sig_type=std_logic lab=vbp}
