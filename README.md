@@ -30,33 +30,35 @@ run of commit 0de2713 on 2026-12-24 (`.ci/run`, whose `signoff run signoff/monit
 printed them). Whole-circuit figures come from the first conversion after EN, as the macro is
 used.
 
-Integrator 1's summing-node switches, the OTA's booster and the bias's vfold node have changed
-since then. The block benches of commit c3c48f4 give the figures below (`signoff sim
-signoff/monitor_adc.toml` at tt, ss_cold and ff_hot, schematic, 2026-12-24). The whole circuit
-of that commit has not been through a clean-clone CI yet, so its whole-circuit figures are not
-recorded here. The CI run of commit 57c23a4, whose circuit differed from it only in the latch's
-cross-coupled devices, returned 64 and 4031 at tt and ss_cold and 65 and 4030 at ff_hot at the
-range ends.
+Integrator 1's summing-node switches, the OTA's booster and fold sinks and the bias's vfold and
+vbn nodes have changed since then. The block benches of commit 162c028 give the figures below
+(`signoff sim signoff/monitor_adc.toml` at tt, ss_cold and ff_hot, schematic, 2026-12-24), and the
+comparator and powerdown rows come from those of commit c3c48f4, whose comparator is the same.
+The whole circuit of commit 162c028 has not been through a clean-clone CI yet, so its
+whole-circuit figures are not recorded here. The CI run of commit 57c23a4, whose circuit differed
+from c3c48f4 only in the latch's cross-coupled devices, returned 64 and 4031 at tt and ss_cold and
+65 and 4030 at ff_hot at the range ends.
 
 | row | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| ota_dm_gain | ota_loop.dm_gain_db | 60 dB | 75.1 | 76.1 | 69.3 |
-| ota_dm_phase | ota_loop.dm_pm_deg | 60 deg | 69.0 | 71.2 | 67.1 |
-| ota_cm_gain | ota_loop.cm_gain_db | 60 dB | 67.9 | 69.8 | 66.1 |
-| ota_cm_phase | ota_loop.cm_pm_deg | 60 deg | 78.9 | 79.3 | 78.4 |
-| ota_out_cm, ota_in_cm | ota_loop.out_cm_error_mv, in_cm_mv | 25 mV | 9.6, 4.9 | 11.9, 1.8 | 8.5, 10.2 |
-| ota2_dm_phase | ota2_loop.dm_pm_deg | 60 deg | 69.7 | 70.9 | 68.5 |
-| ota2_cm_phase | ota2_loop.cm_pm_deg | 60 deg | 67.9 | 66.6 | 67.7 |
-| ota2_out_cm, ota2_in_cm | ota2_loop.out_cm_error_mv, in_cm_mv | 25 mV | 12.5, 5.4 | 13.4, 2.7 | 11.9, 10.5 |
-| comparator_decision | clock_comparator.t_decide_ns | 15 ns | 0.93 | 1.87 | 0.64 |
-| bias_settle | bias_start.settle_us | 10 us | 4.12 | 4.41 | 4.11 |
-| powerdown_current | powerdown.idd_na at 85 C | 500 nA | 58.4 | 19.4 | 177.1 |
-| powerdown_bias, powerdown_tails | powerdown.bias_park_mv, tail_off_na at 85 C | 10 mV, 20 nA | 0.083, 0.57 | 0.038, 0.16 | 0.153, 2.10 |
+| ota_dm_gain | ota_loop.dm_gain_db | 60 dB | 75.5 | 76.4 | 69.6 |
+| ota_dm_phase | ota_loop.dm_pm_deg | 60 deg | 68.2 | 70.3 | 66.3 |
+| ota_cm_gain | ota_loop.cm_gain_db | 60 dB | 67.4 | 68.9 | 66.0 |
+| ota_cm_phase | ota_loop.cm_pm_deg | 60 deg | 80.4 | 81.5 | 79.8 |
+| ota_out_cm, ota_in_cm | ota_loop.out_cm_error_mv, in_cm_mv | 25 mV | 7.9, 5.1 | 11.6, 1.8 | 5.9, 10.4 |
+| ota2_dm_phase | ota2_loop.dm_pm_deg | 60 deg | 69.0 | 70.0 | 67.9 |
+| ota2_cm_phase | ota2_loop.cm_pm_deg | 60 deg | 69.1 | 68.5 | 68.6 |
+| ota2_out_cm, ota2_in_cm | ota2_loop.out_cm_error_mv, in_cm_mv | 25 mV | 11.0, 5.5 | 13.2, 2.8 | 9.4, 10.9 |
+| bias_settle | bias_start.settle_us | 10 us | 3.98 | 4.43 | 3.27 |
+| comparator_decision (c3c48f4) | clock_comparator.t_decide_ns | 15 ns | 0.93 | 1.87 | 0.64 |
+| powerdown_current (c3c48f4) | powerdown.idd_na at 85 C | 500 nA | 58.4 | 19.4 | 177.1 |
+| powerdown_bias, powerdown_tails (c3c48f4) | powerdown.bias_park_mv, tail_off_na at 85 C | 10 mV, 20 nA | 0.083, 0.57 | 0.038, 0.16 | 0.153, 2.10 |
 
-The offset over 30 samples at tt was -4.23 to +3.24 mV, mean -0.30 mV and sigma 1.95 mV, with
-a gain of 0.3708 to 0.3722 per cycle (clean-clone CI of commit 57c23a4, whose integrator 1 is that
-of c3c48f4). Mean minus three sigma is -6.16 mV against the plan's 6 mV budget and stands open
-as offset_spread in `signoff/pending`. The table of commit 0de2713 follows.
+The powerdown bench of commit 162c028 at tt and 85 C gave 58.5 nA, 0.083 mV and 0.57 nA.
+The offset over 30 samples at tt is -2.19 to +2.40 mV, mean -0.13 mV and sigma 1.30 mV, with a
+gain of 0.3709 to 0.3729 per cycle, so mean minus three sigma is -4.02 mV against the plan's 6 mV
+budget (`signoff sim` of the offset bench, schematic, commit 162c028, 2026-12-24). The table of
+commit 0de2713 follows.
 
 | row | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -100,7 +102,7 @@ bias and next-stage load, clocked by bench phases with the clock generator's tt 
 cycles at VCM and 16 at VCM + 10 mV. The drift at VCM over the gain from the second half gives
 the input-referred offset, and the gain itself is held by the offset_gain row (2 b1 = 0.375 per
 cycle per volt, within 5%), so a wrong scale of the offset can not pass. Mean, sigma and worst
-sample come from the CI run named under Results.
+sample come from the run named under Results.
 
 The comparator is run over 30 mismatch samples at tt by `make comparator-mismatch`, outside CI.
 Its trip point at the latch input, the Cff top plates, is the comparator's offset. The loop

@@ -70,6 +70,28 @@ loop settles within the wake count.
 moved the common-mode balance by over 20 mV. Every mirror now uses equal finger widths (2 um
 NMOS, 4 um PMOS).
 
+**Offset spread from the fold sinks.** Mean minus three sigma of the input-referred offset was
+-6.16 mV over 30 samples at tt (sigma 1.95 mV, clean-clone CI of commit 57c23a4), against the
+plan's 6 mV. A scratch operating-point bench of the OTA alone, with its differential input servoed
+to cancel the output and an ideal common-mode loop, gave a sigma of 1.6 mV. With mismatch left on
+one group of devices at a time (mm_ok = 0 on the rest), the fold sinks gave 1.09 mV, the input
+pair 0.63 mV, the PMOS sources 0.30 mV, the boosters 0.12 mV, and the cascodes and the tail under
+0.01 mV (30 samples each, signoff sim at tt, schematic, 2026-12-24). The vbn fold sinks M4 and M6
+are now 20/4 um (80 um2), which gave 1.04 mV in the same bench. All four sinks at 20/4 um gave
+0.78 mV, but the cmg half would then put about 1 pF of gate on cmg against the CMFB's 0.2 pF of
+coupling, so it stays at 10/2 um. The offset bench then gave a mean of -0.13 mV, a sigma of
+1.30 mV and samples from -2.19 to +2.40 mV, so mean minus three sigma is -4.02 mV (signoff sim of
+the offset bench at tt, 30 samples, schematic, commit 162c028, 2026-12-24).
+
+**Sink halves of unequal length.** With the vbn half at L = 4 um and the cmg half at 2 um, one
+vbn diode can not copy both. A 4/4 um diode put the output common mode 30.2 mV off at ss_cold (row
+ota_out_cm, 25 mV), and the old 2/2 um diode 20.4 mV, against 11.9 mV before the change (ota_loop
+bench, schematic, 2026-12-24). The bias now has two diodes on vbn, one 2/2 um finger for the cmg
+half and two 2/4 um fingers for the vbn half, fed by two PMOS units. Each half copies its own
+geometry five times, so the total sink current at cmg = vbn is ten units whatever the length
+does. The output common-mode errors are 7.9, 11.6 and 5.9 mV at tt, ss_cold and ff_hot, for 1 uA
+more of bias current (ota_loop bench, schematic, commit 162c028, 2026-12-24).
+
 ## Bias
 
 **Start-up device never released.** A 0.5/10 um pull-up outran the sensing NMOS, so the beta
@@ -330,6 +352,13 @@ of a 0.3 um device, about 0.2 fF, which is the kind of floating stack node that 
 out of the clock generator. The switches are single devices again, which keeps 69.3 dB at
 ff_hot. The stop was not pinned to a node, because the diagnostic build that names the diverging
 nodes is not part of this project.
+
+**Stop at ff_hot in a mid_scale run.** In the clean-clone CI run of commit c3c48f4 the mid_scale
+run at ff_hot stopped with "timestep too small" at 520.25 us, on the first step of a rising CLK
+edge in the second conversion, and the other eight whole-circuit runs reached READY. The circuit
+of commit 57c23a4, which differed only in the latch's cross-coupled devices, ran all nine to
+READY. No node was named, and no cause is pinned. The circuit of commit 162c028 changed the fold
+sinks and the vbn diodes, and its CI pass is the next record of these runs.
 
 **Power-down check read from the bridge.** The powerdown bench judged pd_level, the output of
 the d_cosim bridge, which is at VDDD by construction, so no analog fault could move it. The bench
