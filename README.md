@@ -26,21 +26,23 @@ CLK --> [clkgen] phases          [bias: beta multiplier, start-up, power-down, c
 ## Results
 
 Every figure below comes from the schematic (no layout is drawn yet), from the clean-clone CI
-run of commit 0de2713 on 2026-12-24 (`.ci/run`, whose `signoff run signoff/monitor_adc.toml`
+run of commit 7c29942 on 2026-12-24 (`.ci/run`, whose `signoff run signoff/monitor_adc.toml`
 printed them). Whole-circuit figures come from the first conversion after EN, as the macro is
 used.
 
-Integrator 1's summing-node switches, the OTA's booster and fold sinks and the bias's vfold and
-vbn nodes have changed since then. The block benches of commit 162c028 give the figures below
-(`signoff sim signoff/monitor_adc.toml` at tt, ss_cold and ff_hot, schematic, 2026-12-24), and the
-comparator and powerdown rows come from those of commit c3c48f4, whose comparator is the same.
-The whole circuit of commit 162c028 has not been through a clean-clone CI yet, so its
-whole-circuit figures are not recorded here. The CI run of commit 57c23a4, whose circuit differed
-from c3c48f4 only in the latch's cross-coupled devices, returned 64 and 4031 at tt and ss_cold and
-65 and 4030 at ff_hot at the range ends.
-
 | row | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
+| function_typical, mid_code | mid_scale.error_lsb (first conversion at 0.55 V) | 12 LSB | 0 | 0 | 0 |
+| range_ends, 0.1141724 V | convert.error_lsb (code 64) | 12 LSB | 0 | 0 | 1 |
+| range_ends, 0.9858276 V | convert.error_lsb (code 4031) | 12 LSB | 0 | 0 | 1 |
+| wakeup | mid_scale.wake_lsb | 4 LSB | 0 | 0 | 0 |
+| converting_current | mid_scale.idd_ua | 120 uA, tt | 45.0 | (28.8) | (65.3) |
+| powerdown_current | powerdown.idd_na at 85 C | 500 nA | 58.5 | 19.4 | 177.5 |
+| powerdown_bias, powerdown_tails | powerdown.bias_park_mv, tail_off_na at 85 C | 10 mV, 20 nA | 0.083, 0.57 | 0.038, 0.16 | 0.153, 2.10 |
+| offset | offset.offset_mv, 30 samples | +/-8 mV | -2.19 to 2.40 | | |
+| offset_spread | offset.offset_mv, mean and 3 sigma | +/-6 mV | -4.02 to 3.75 | | |
+| offset_gain | offset.gain_per_cycle, 30 samples | 0.356 to 0.394 | 0.3709 to 0.3729 | | |
+| bias_settle | bias_start.settle_us | 10 us | 3.98 | 4.43 | 3.27 |
 | ota_dm_gain | ota_loop.dm_gain_db | 60 dB | 75.5 | 76.4 | 69.6 |
 | ota_dm_phase | ota_loop.dm_pm_deg | 60 deg | 68.2 | 70.3 | 66.3 |
 | ota_cm_gain | ota_loop.cm_gain_db | 60 dB | 67.4 | 68.9 | 66.0 |
@@ -49,47 +51,20 @@ from c3c48f4 only in the latch's cross-coupled devices, returned 64 and 4031 at 
 | ota2_dm_phase | ota2_loop.dm_pm_deg | 60 deg | 69.0 | 70.0 | 67.9 |
 | ota2_cm_phase | ota2_loop.cm_pm_deg | 60 deg | 69.1 | 68.5 | 68.6 |
 | ota2_out_cm, ota2_in_cm | ota2_loop.out_cm_error_mv, in_cm_mv | 25 mV | 11.0, 5.5 | 13.2, 2.8 | 9.4, 10.9 |
-| bias_settle | bias_start.settle_us | 10 us | 3.98 | 4.43 | 3.27 |
-| comparator_decision (c3c48f4) | clock_comparator.t_decide_ns | 15 ns | 0.93 | 1.87 | 0.64 |
-| powerdown_current (c3c48f4) | powerdown.idd_na at 85 C | 500 nA | 58.4 | 19.4 | 177.1 |
-| powerdown_bias, powerdown_tails (c3c48f4) | powerdown.bias_park_mv, tail_off_na at 85 C | 10 mV, 20 nA | 0.083, 0.57 | 0.038, 0.16 | 0.153, 2.10 |
-
-The powerdown bench of commit 162c028 at tt and 85 C gave 58.5 nA, 0.083 mV and 0.57 nA.
-The offset over 30 samples at tt is -2.19 to +2.40 mV, mean -0.13 mV and sigma 1.30 mV, with a
-gain of 0.3709 to 0.3729 per cycle, so mean minus three sigma is -4.02 mV against the plan's 6 mV
-budget (`signoff sim` of the offset bench, schematic, commit 162c028, 2026-12-24). The table of
-commit 0de2713 follows.
-
-| row | figure | limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|---|
-| function_typical, mid_code | mid_scale.error_lsb (first conversion at 0.55 V) | 12 LSB | 1 | 0 | 1 |
-| range_ends, 0.1141724 V | convert.error_lsb (code 64) | 12 LSB | 1 | 1 | 2 |
-| range_ends, 0.9858276 V | convert.error_lsb (code 4031) | 12 LSB | 1 | 0 | 3 |
-| wakeup | mid_scale.wake_lsb | 4 LSB | 0 | 0 | 0 |
-| converting_current | mid_scale.idd_ua | 120 uA, tt | 44.1 | (28.2) | (64.0) |
-| powerdown_current | powerdown.idd_na at 85 C | 500 nA | 58.1 | 19.1 | 176.8 |
-| powerdown_pd | powerdown.pd_level at 85 C | at least 0.9 V | 1.2 | 1.08 | 1.32 |
-| offset | offset.offset_mv, 30 samples | +/-8 mV | -3.30 to 3.51 | | |
-| bias_settle | bias_start.settle_us | 10 us | 4.12 | 4.28 | 3.16 |
-| ota_dm_gain | ota_loop.dm_gain_db | 60 dB | 71.2 | 72.8 | 62.3 |
-| ota_dm_phase | ota_loop.dm_pm_deg | 60 deg | 69.0 | 71.1 | 66.9 |
-| ota_cm_gain | ota_loop.cm_gain_db | 60 dB | 64.9 | 66.6 | 63.6 |
-| ota_cm_phase | ota_loop.cm_pm_deg | 60 deg | 78.5 | 78.5 | 78.9 |
-| ota2_dm_phase | ota2_loop.dm_pm_deg | 60 deg | 71.4 | 72.5 | 69.8 |
-| ota2_cm_phase | ota2_loop.cm_pm_deg | 60 deg | 69.2 | 67.9 | 69.1 |
 | clock_gap_min, clock_gap_max | clock_comparator.gap_min_ns, gap_max_ns | 10 to 30 ns | 14.3, 20.5 | 19.9, 28.1 | 10.8, 15.8 |
 | clock_overlap, strobe_window, clock_disabled, late_phase | clock_comparator.overlap_count, strobe_overlap, disabled_errors, phi2d_missing | 0 | 0 | 0 | 0 |
-| comparator_decision | clock_comparator.t_decide_ns | 15 ns | 0.62 | 1.65 | 0.42 |
+| comparator_decision | clock_comparator.t_decide_ns | 15 ns | 0.93 | 1.87 | 0.64 |
 | comparator_errors, decision_levels | clock_comparator.wrong_decisions, mid_level_decisions | 0 | 0 | 0 | 0 |
 | convert_decisions, mid_scale_decisions | wrong decisions in each whole-circuit run | 0 | 0 | 0 | 0 |
 | convert_decision_levels, mid_scale_decision_levels | strobes leaving d or db off the rails | 0 | 0 | 0 | 0 |
 | switch_resistance | switch.ron_max_kohm, 0.1 to 1.0 V | 20 kOhm | 4.43 | 13.57 | 2.85 |
 
 The converting current is bound at tt alone, and the figures in parentheses are printed for
-reference. The codes were 65, 2047 and 4030 at tt, 65, 2048 and 4031 at ss_cold and 66, 2047
-and 4028 at ff_hot, and the first and second conversions of each mid_scale run returned the
-same code. The comparator's designed trip point, read at the latch input as the strobe starts,
-is 2.18 mV at tt, 1.57 mV at ss_cold and 3.81 mV at ff_hot (clock_comparator.trip_mv).
+reference. The codes were 64, 2048 and 4031 at tt and ss_cold and 65, 2048 and 4030 at ff_hot,
+and the first and second conversions of each mid_scale run returned the same code. The offset
+has a mean of -0.13 mV and a sigma of 1.30 mV over the 30 samples. The comparator's designed
+trip point, read at the latch input as the strobe starts, is 2.18 mV at tt, 1.57 mV at ss_cold
+and 3.81 mV at ff_hot (clock_comparator.trip_mv).
 
 The OTA rows of the first integrator are held to the schematic until integrator 1 is drawn and
 extracted. The model, the logic bench, the flow, the layout and the planted faults are not built
@@ -142,7 +117,8 @@ schematic, commit c3c48f4, 2026-12-24). Every row of those benches was met at ev
 | comparator_decision (ns) | 15 | 0.89 | 1.55 | 0.94 | 1.88 | 0.64 |
 | clock_overlap, strobe_window, clock_disabled, late_phase, comparator_errors, decision_levels | 0 | 0 | 0 | 0 | 0 | 0 |
 
-The whole-circuit benches were not run at the crossings. The lowest first-integrator gain is at
+The whole-circuit benches were not run at the crossings, and the crossings were not run again
+after the fold sinks and vbn diodes changed in commit 162c028. The lowest first-integrator gain is at
 fast and hot transistors on the low supply, 67.7 dB against 69.3 dB at ff_hot.
 
 ## Blocks
@@ -200,23 +176,23 @@ steps at tt with no wrong decision, with 464 time points a cycle against 1,335, 
 "timestep too small" at ss_cold, and chgtol 1e-14 with xtrtol 7 stopped in five of six runs and
 gave 30 wrong decisions in the sixth. Neither is used (Design notes, Whole-circuit runs).
 
-The clean-clone CI run of commit 0de2713 on 2026-12-24 took 3,648 s of wall time and 21,185
-CPU seconds (353 CPU-minutes, user and sys) on an 8-core machine. The whole-circuit runs set the
-wall time: the mid_scale run at ss_cold took 60 minutes. The table gives each bench's minutes
+The clean-clone CI run of commit 7c29942 on 2026-12-24 took 3,593 s of wall time and 21,523
+CPU seconds (359 CPU-minutes, user and sys) on an 8-core machine. The whole-circuit runs set the
+wall time: the mid_scale run at ss_cold took 59.6 minutes. The table gives each bench's minutes
 per run in that pass, eight runs sharing eight cores, its minutes setting, and the wrong
 decisions counted in each whole-circuit run.
 
 | bench | runs | minutes a run: tt, ss_cold, ff_hot | minutes setting | wrong decisions |
 |---|---|---|---|---|
-| mid_scale | 3 | 58.4, 60.4, 55.5 | 90 | 0, 0, 0 of 538 strobes each |
-| convert, 0.1141724 V | 3 | 26.3, 26.3, 25.3 | 45 | 0, 0, 0 of 270 strobes each |
-| convert, 0.9858276 V | 3 | 26.1, 26.8, 30.0 | 45 | 0, 0, 0 of 270 strobes each |
-| powerdown | 3 | 2.0, 2.0, 2.1 | 3 | |
-| offset | 30 | 0.2 to 0.3 each, tt | 1 | |
-| ota_loop | 3 | 0.7, 1.0, 0.7 | 2 | |
-| ota2_loop | 3 | 0.3 each | 1 | |
+| mid_scale | 3 | 58.8, 59.6, 56.6 | 90 | 0, 0, 0 of 526 strobes each |
+| convert, 0.1141724 V | 3 | 33.0, 33.1, 31.2 | 45 | 0, 0, 0 of 270 strobes each |
+| convert, 0.9858276 V | 3 | 32.4, 33.3, 25.5 | 45 | 0, 0, 0 of 270 strobes each |
+| powerdown | 3 | 2.2, 2.1, 2.2 | 3 | |
+| offset | 30 | 0.4 to 0.5 each, tt | 2 | |
+| ota_loop | 3 | 1.2, 1.2, 1.3 | 3 | |
+| ota2_loop | 3 | 0.6 each | 2 | |
 | bias_start | 3 | 0.3 each | 1 | |
-| clock_comparator | 3 | 0.4, 0.5, 0.5 | 1 | |
+| clock_comparator | 3 | 0.4, 0.6, 0.5 | 1 | |
 | switch | 3 | under 0.1 | 1 | |
 
 .ci/run bounds each of its steps (apt-get 10 and 15 minutes, build 20, tests 20, each sign-off

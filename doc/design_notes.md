@@ -358,7 +358,9 @@ run at ff_hot stopped with "timestep too small" at 520.25 us, on the first step 
 edge in the second conversion, and the other eight whole-circuit runs reached READY. The circuit
 of commit 57c23a4, which differed only in the latch's cross-coupled devices, ran all nine to
 READY. No node was named, and no cause is pinned. The circuit of commit 162c028 changed the fold
-sinks and the vbn diodes, and its CI pass is the next record of these runs.
+sinks and the vbn diodes, and the clean-clone CI run of commit 7c29942, which holds that circuit,
+ran all nine whole-circuit runs to READY with no wrong decision. A stop of this kind can come back
+with any change to the circuit.
 
 **Power-down check read from the bridge.** The powerdown bench judged pd_level, the output of
 the d_cosim bridge, which is at VDDD by construction, so no analog fault could move it. The bench
