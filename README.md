@@ -1,8 +1,10 @@
 # Monitor ADC
 
 A 12-bit incremental delta-sigma ADC hard macro on IHP SG13G2 for a microcontroller's supply and
-temperature monitor. It powers down between readings and wakes on EN. The bias settles within
-10 us, and a code follows 258 us later: 256 cycles of the 1 MHz clock plus two reset cycles.
+temperature monitor. It powers down between readings and wakes on EN. VDDA and VDDD must be the
+same 1.08 to 1.32 V supply, because the sequencer drives the analog blocks without level
+shifting. The bias settles within 10 us, and a code follows 258 us later: 256 cycles of the
+1 MHz clock plus two reset cycles.
 The single-ended input spans 0.1 to 1.0 V against VREFP = 1.0 V, VREFN = 0.1 V and VCM = 0.55 V,
 so one LSB is 0.9 V / 4096 (about 220 uV) and 0.55 V gives code 2048.
 
